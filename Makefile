@@ -1,0 +1,60 @@
+# ==============================================================================
+# Makefile  ·  benches, sign-off and tests for bidwell-regulator
+# ==============================================================================
+
+CONFIG  := signoff/ldo.toml
+BENCHES := function dc dropout loop load_step startup psrr iq
+CORNERS := tt slow_cold fast_hot
+BENCH   ?= function
+CORNER  ?= tt
+PYTHON  ?= python3
+
+.PHONY: setup sim typical signoff test test-measure pending lock
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+setup:
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+
+# ------------------------------------------------------------------------------
+# One bench at one corner
+# ------------------------------------------------------------------------------
+
+sim:
+	@case " $(BENCHES) " in *" $(BENCH) "*) ;; \
+	  *) echo "unknown bench '$(BENCH)'; choose one of: $(BENCHES)" >&2; exit 2;; esac
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "unknown corner '$(CORNER)'; choose one of: $(CORNERS)" >&2; exit 2;; esac
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Whole regulator at the typical corner, every bench
+typical: setup
+	@for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+# ------------------------------------------------------------------------------
+# Sign-off and tests
+# ------------------------------------------------------------------------------
+
+lock:
+	signoff lock
+
+signoff: pending
+	@status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test-measure:
+	$(PYTHON) -m pytest -q tests
+
+test: setup test-measure signoff

@@ -1,0 +1,55 @@
+bidwell-regulator loop: return ratio at fb by double injection
+* ==============================================================================
+* loop.sp  ·  loop broken at fb, Tian double injection
+* ==============================================================================
+
+* The top level cannot be broken at fb, so its leaf cells are placed here
+* exactly as in ldo.spice, with the injection between divider and amplifier.
+
+* supply, reference and bias
+vvdd    vdd    0      {vdd}
+vvref   vrefs  0      {vref}
+rvref   vrefs  vref   10k
+iibias  vdd    ibias  2u
+ribias  vdd    ibias  20meg
+ren     vdd    en     1k
+
+iload   vout   0      {iload}
+
+* regulator
+xbias     vdd 0 ibias en enb ntail nbias ncas pbias pcas  ldo_bias
+xea       vdd 0 vref fbea gate ntail nbias ncas           ldo_ea
+xcomp     vdd 0 vout gate nbias ncas pbias pcas           ldo_comp
+xpass     vdd 0 gate vout en nbias                        ldo_pass
+xdivider  vout fbdiv 0                                    ldo_divider
+xcout     vout 0                                          ldo_cout
+
+* The 50 mA operating point at slow_cold converges only from a hint near the
+* heavy-load gate level; without it ngspice falls back to a transient.
+.nodeset v(vout)=1.2 v(fbdiv)=1.05 v(fbea)=1.05 v(gate)={vdd-0.95}
+
+* injection: voltage in series, current into the amplifier side
+vinj    fbdiv  fbea   dc 0 ac 1
+iinj    0      fbea   dc 0 ac 0
+
+.control
+set num_threads=1
+
+* voltage injection
+ac dec 40 10 1g
+let tv = -v(fbdiv)/v(fbea)
+let tvre = real(tv)
+let tvim = imag(tv)
+
+* current injection
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 40 10 1g
+let ti = -i(vinj)/(1+i(vinj))
+let tire = real(ti)
+let tiim = imag(ti)
+
+wrdata loop.dat ac1.tvre ac1.tvim tire tiim
+.endc
+
+.end

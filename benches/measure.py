@@ -1,0 +1,281 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# measure.py  ·  figures from bench waveforms and loop data
+# ==============================================================================
+"""Figures that ngspice's own measures cannot give.
+
+Each bench deck writes its vectors with wrdata into its run folder, and
+`python3 benches/measure.py BENCH` prints the figures as `name = value`.
+Every function raises MeasureError when its input cannot give the figure,
+so a garbled or truncated record never turns into a number.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Input checks
+# ------------------------------------------------------------------------------
+
+def _vectors(*arrays, minimum=3):
+    out = [np.asarray(a, dtype=float) for a in arrays]
+    length = len(out[0])
+    if length < minimum:
+        raise MeasureError(f"record has {length} points, needs {minimum}")
+    for a in out:
+        if a.ndim != 1 or len(a) != length:
+            raise MeasureError("vectors differ in length")
+        if not np.all(np.isfinite(a)):
+            raise MeasureError("record holds a value that is not finite")
+    return out
+
+
+def _rising(x, name):
+    if not np.all(np.diff(x) > 0):
+        raise MeasureError(f"{name} does not rise monotonically")
+
+
+# ------------------------------------------------------------------------------
+# Loop gain from Middlebrook's double injection
+# ------------------------------------------------------------------------------
+
+def return_ratio(tv, ti):
+    """Return ratio from the voltage and current loop gains at the break."""
+    tv = np.asarray(tv, dtype=complex)
+    ti = np.asarray(ti, dtype=complex)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def loop_figures(freq, t):
+    """Phase margin, unity-gain frequency and gain margin of a return ratio.
+
+    The phase is unwrapped from the lowest frequency, where negative feedback
+    gives a phase near 0. The margin is the least over every unity-gain
+    crossing; the unity-gain frequency is the first crossing.
+    """
+    if np.iscomplexobj(freq) or not np.iscomplexobj(t):
+        raise MeasureError("frequency must be real and the loop gain complex")
+    freq, re, im = _vectors(freq, np.real(t), np.imag(t))
+    _rising(freq, "frequency")
+    if np.any(freq <= 0):
+        raise MeasureError("frequency must be positive")
+    t = re + 1j * im
+    magnitude = np.abs(t)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below unity at the lowest frequency")
+
+    phase = np.degrees(np.unwrap(np.angle(t)))
+    phase -= 360.0 * np.round(phase[0] / 360.0)
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"loop phase at the lowest frequency is {phase[0]:.0f} deg, "
+                           "so the feedback is not negative there")
+
+    logf = np.log10(freq)
+    decibel = 20 * np.log10(np.maximum(magnitude, 1e-300))
+    crossings = []
+    for k in np.nonzero((decibel[:-1] > 0) != (decibel[1:] > 0))[0]:
+        share = decibel[k] / (decibel[k] - decibel[k + 1])
+        crossings.append((10 ** (logf[k] + share * (logf[k + 1] - logf[k])),
+                          phase[k] + share * (phase[k + 1] - phase[k])))
+    if not crossings:
+        raise MeasureError("loop gain never falls to unity in the record")
+
+    ugf = crossings[0][0]
+    margin = min(180.0 + p for _, p in crossings)
+
+    gain_margin = None
+    for k in np.nonzero((phase[:-1] > -180) & (phase[1:] <= -180))[0]:
+        share = (phase[k] + 180) / (phase[k] - phase[k + 1])
+        level = decibel[k] + share * (decibel[k + 1] - decibel[k])
+        if level < 0:
+            gain_margin = -level if gain_margin is None else min(gain_margin, -level)
+    return margin, ugf, gain_margin
+
+
+# ------------------------------------------------------------------------------
+# Transient figures
+# ------------------------------------------------------------------------------
+
+def settling(time, v, start, band_pct):
+    """Time from start until v stays within band_pct of its final value, and overshoot in %."""
+    time, v = _vectors(time, v)
+    _rising(time, "time")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("start lies outside the record")
+    after = time >= start
+    final = v[-1]
+    if final <= 0:
+        raise MeasureError("final value is not positive")
+    tail = time >= time[-1] - 0.1 * (time[-1] - start)
+    if np.max(np.abs(v[tail] - final)) > band_pct / 400 * final:
+        raise MeasureError("record ends before the output settles")
+    outside = np.nonzero(after & (np.abs(v - final) > band_pct / 100 * final))[0]
+    if len(outside) == 0:
+        settle = 0.0
+    else:
+        last = outside[-1]
+        settle = time[last + 1] - start
+    overshoot = (np.max(v[after]) - final) / final * 100
+    return settle, overshoot
+
+
+def step_deviation(time, v, edge, until, before=2e-6):
+    """Deviation of v after an edge from its mean over `before` seconds ahead of it.
+
+    Returns (largest drop, largest rise), both positive when they occur.
+    """
+    time, v = _vectors(time, v)
+    _rising(time, "time")
+    if not time[0] <= edge - before or until > time[-1] or until <= edge:
+        raise MeasureError("step window lies outside the record")
+    ahead = (time >= edge - before) & (time < edge)
+    window = (time >= edge) & (time <= until)
+    if ahead.sum() < 2 or window.sum() < 2:
+        raise MeasureError("too few points around the step")
+    level = np.mean(v[ahead])
+    return level - np.min(v[window]), np.max(v[window]) - level
+
+
+def plateau_ripple(time, v, load, least=2e-6, tail=0.25):
+    """Largest peak-to-peak of v over the last `tail` share of each load plateau.
+
+    A plateau is a stretch of at least `least` seconds over which the load
+    stays within 1% of its full swing. Also returns the number of plateaus.
+    """
+    time, v, load = _vectors(time, v, load)
+    _rising(time, "time")
+    swing = np.ptp(load)
+    if swing <= 0:
+        raise MeasureError("load never changes")
+    steady = np.abs(np.gradient(load, time)) * least < 0.01 * swing
+    worst, count = 0.0, 0
+    k = 0
+    while k < len(time):
+        if not steady[k]:
+            k += 1
+            continue
+        end = k
+        while end + 1 < len(time) and steady[end + 1]:
+            end += 1
+        if time[end] - time[k] >= least:
+            late = (time >= time[end] - tail * (time[end] - time[k])) & (time <= time[end])
+            worst = max(worst, np.ptp(v[late]))
+            count += 1
+        k = end + 1
+    if count < 2:
+        raise MeasureError("fewer than two load plateaus in the record")
+    return worst, count
+
+
+def dropout(vin, vout, reference=1.8, fall_pct=2.0):
+    """VIN - VOUT where VOUT has fallen fall_pct below its value at VIN = reference."""
+    vin, vout = _vectors(vin, vout)
+    order = np.argsort(vin)[::-1]
+    vin, vout = vin[order], vout[order]
+    if np.any(np.diff(vin) >= 0):
+        raise MeasureError("supply values repeat")
+    if not vin[-1] < reference <= vin[0]:
+        raise MeasureError("sweep does not include the reference supply")
+    level = np.interp(reference, vin[::-1], vout[::-1]) * (1 - fall_pct / 100)
+    for k in range(len(vin) - 1):
+        if vin[k] > reference:
+            continue
+        if vout[k] >= level > vout[k + 1]:
+            share = (vout[k] - level) / (vout[k] - vout[k + 1])
+            supply = vin[k] + share * (vin[k + 1] - vin[k])
+            return supply - level
+    raise MeasureError("output never falls by the given share within the sweep")
+
+
+# ------------------------------------------------------------------------------
+# Bench commands
+# ------------------------------------------------------------------------------
+
+def _read(name, columns):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, name)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if data.shape[1] < columns:
+        raise MeasureError(f"{path} has {data.shape[1]} columns, needs {columns}")
+    return data
+
+
+def bench_loop():
+    # wrdata pairs each vector with its own scale: f, re(tv), f, im(tv), f, re(ti), f, im(ti)
+    data = _read("loop.dat", 8)
+    freq = data[:, 0]
+    tv = data[:, 1] + 1j * data[:, 3]
+    ti = data[:, 5] + 1j * data[:, 7]
+    margin, ugf, gain_margin = loop_figures(freq, return_ratio(tv, ti))
+    print(f"pm_deg = {margin:.2f}")
+    print(f"ugf_hz = {ugf:.5g}")
+    if gain_margin is not None:
+        print(f"gm_db = {gain_margin:.2f}")
+
+
+def bench_startup():
+    # time, vout, time, enable edge
+    data = _read("startup.dat", 4)
+    start = float(data[0, 3])
+    settle, overshoot = settling(data[:, 0], data[:, 1], start, 2.0)
+    print(f"settle_us = {settle * 1e6:.3f}")
+    print(f"overshoot_pct = {overshoot:.3f}")
+
+
+def bench_load_step():
+    # time, vout, time, rising edge, time, falling edge
+    data = _read("load_step.dat", 6)
+    rise, fall = float(data[0, 3]), float(data[0, 5])
+    drop, _ = step_deviation(data[:, 0], data[:, 1], rise, fall)
+    _, lift = step_deviation(data[:, 0], data[:, 1], fall, data[-1, 0])
+    print(f"undershoot_mv = {drop * 1e3:.2f}")
+    print(f"overshoot_mv = {lift * 1e3:.2f}")
+
+
+def bench_dropout():
+    # supply, vout
+    data = _read("dropout.dat", 2)
+    print(f"dropout_mv = {dropout(data[:, 0], data[:, 1]) * 1e3:.2f}")
+
+
+def bench_changeover():
+    # time, vout, time, load current
+    data = _read("changeover.dat", 4)
+    ripple, count = plateau_ripple(data[:, 0], data[:, 1], data[:, 3])
+    print(f"ringing_mv = {ripple * 1e3:.4g}")
+    print(f"plateaus = {count}")
+
+
+BENCHES = {
+    "loop": bench_loop,
+    "startup": bench_startup,
+    "load_step": bench_load_step,
+    "dropout": bench_dropout,
+    "changeover": bench_changeover,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]]()
+    except MeasureError as error:
+        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

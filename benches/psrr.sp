@@ -1,0 +1,30 @@
+bidwell-regulator psrr: supply rejection at 10 mA
+* ==============================================================================
+* psrr.sp  ·  AC on the supply, 10 mA load
+* ==============================================================================
+
+.include ../cells/ldo.spice
+
+* supply with the AC stimulus, reference and bias
+vvdd    vdd    0      dc {vdd} ac 1
+vvref   vrefs  0      {vref}
+rvref   vrefs  vref   10k
+iibias  vdd    ibias  2u
+ribias  vdd    ibias  20meg
+ren     vdd    en     1k
+
+iload   vout   0      10m
+xdut    vdd 0 vout vref ibias en  ldo
+
+.control
+set num_threads=1
+ac dec 20 10 100meg
+meas ac gain_100k find vdb(vout) at=100k
+meas ac gain_1k   find vdb(vout) at=1k
+let rejection = -gain_100k
+let rejection_low = -gain_1k
+echo "psrr_100k_db = $&rejection"
+echo "psrr_1k_db = $&rejection_low"
+.endc
+
+.end
