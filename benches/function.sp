@@ -6,8 +6,10 @@ bidwell-regulator function: enable, load step and supply step
 .include ../cells/ldo.spice
 .param vstep = {vdd < 1.7 ? 1.95 : 1.55}
 
-* supply, stepped to the other end of its range at 120 us
-vvdd    vdd    0      pwl(0 {vdd} 120u {vdd} 121u {vstep})
+* supply ramped up with en low, then stepped to the other end of its range
+* The disabled circuit has nodes held only by leakage, where the DC solution
+* fails at slow_cold, so the run starts from zero instead.
+vvdd    vdd    0      pwl(0 0 1u {vdd} 120u {vdd} 121u {vstep})
 
 * reference and bias through real source impedance
 vvref   vrefs  0      {vref}
@@ -27,7 +29,7 @@ xdut    vdd 0 vout vref ibias en  ldo
 
 .control
 set num_threads=1
-tran 10n 160u 0 20n
+tran 10n 160u 0 20n uic
 
 * settled error at the end of each phase
 meas tran v_enable  find v(vout) at=39u

@@ -33,4 +33,13 @@ XMsnc    ncas   enb    vss    vss   sg13_hv_nmos  w=1u    l=0.45u  ng=1   $ off 
 XMsnt    ntail  enb    vss    vss   sg13_hv_nmos  w=1u    l=0.45u  ng=1   $ off state, pulls ntail to vss
 XMspb    pbias  en     vdd    vdd   sg13_hv_pmos  w=1u    l=0.45u  ng=1   $ off state, pulls pbias to vdd
 XMspc    pcas   en     vdd    vdd   sg13_hv_pmos  w=1u    l=0.45u  ng=1   $ off state, pulls pcas to vdd
+
+* wire loads
+* Each bias line runs across the core to every block.
+xwirenbias  nbias  vss                cparasitic    c=30f                   $ about 150 um
+xwirencas   ncas   vss                cparasitic    c=30f                   $ about 150 um
+xwirentail  ntail  vss                cparasitic    c=15f                   $ to ldo_ea only
+xwirepbias  pbias  vss                cparasitic    c=15f                   $ to ldo_comp only
+xwirepcas   pcas   vss                cparasitic    c=15f                   $ to ldo_comp only
+
 .ends ldo_bias

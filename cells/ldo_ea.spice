@@ -38,4 +38,10 @@ XMk5     sink5  nbias  vss    vss   sg13_hv_nmos  w=4u    l=2u     ng=1   $ NU s
 XMk6     sink6  nbias  vss    vss   sg13_hv_nmos  w=4u    l=2u     ng=1   $ NU sink, 2 uA
 XMk7     sink7  nbias  vss    vss   sg13_hv_nmos  w=4u    l=2u     ng=1   $ NU sink, 2 uA
 XMk8     sink8  nbias  vss    vss   sg13_hv_nmos  w=4u    l=2u     ng=1   $ NU sink, 2 uA
+
+* wire loads
+xwiren1    n1     vss                 cparasitic    c=10f                   $ n1 to XM3 gate, about 50 um
+xwirediode diode  vss                 cparasitic    c=5f                    $ mirror gate line
+xwiretail  tail   vss                 cparasitic    c=5f                    $ common-centroid tail strap
+
 .ends ldo_ea
