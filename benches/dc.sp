@@ -25,7 +25,7 @@ let error = 100*vecmax(abs(v(vout)-1.2))/1.2
 let regulation = 1000*(v(vout)[0]-v(vout)[500])
 let gate_light = v(xdut.gate)[0]
 let gate_full = v(xdut.gate)[500]
-let headroom = 1000*({vdd}-gate_light)
+let headroom = 1000*(v(vdd)[0]-gate_light)
 echo "vout_error_pct = $&error"
 echo "load_regulation_mv = $&regulation"
 echo "gate_0ma_v = $&gate_light"

@@ -20,7 +20,7 @@ xmenable      gate      en        vdd       vdd       sg13_hv_pmos  w=10u     l=
 xmreplica     replica   gate      limit     limit     sg13_hv_pmos  w=3.2u    l=0.45u  ng=4      $ 1:6250, four pass fingers for matching
 xmlimit       limit     refdiode  vdd       vdd       sg13_hv_pmos  w=14u     l=2u     ng=7      $ 7 x reference diode, replica held to 1.6 uA at 50 mA
 xmrepdiode    replica   replica   vss       vss       sg13_hv_nmos  w=2u      l=2u     ng=1      $ 19 to 160 nA, 4 um2 for matching
-xmrepgain     sense     replica   vss       vss       sg13_hv_nmos  w=18u     l=2u     ng=9      $ gain 9 sets the bleeder slope near 0.16
+xmrepgain     sense     replica   vss       vss       sg13_hv_nmos  w=18u     l=2u     ng=9      $ gain 9 sets the bleeder slope near 0.17
 
 * reference
 xmrefsink     refdiode  nbias     vss       vss       sg13_hv_nmos  w=1u      l=4u     ng=1      $ one eighth of NU, 0.27 uA
@@ -31,6 +31,6 @@ xmrefsource   sense     refdiode  vdd       vdd       sg13_hv_pmos  w=8u      l=
 * The sense diode carries the reference less nine replica currents, so the bleeder fades linearly and
 * falls by at most 0.17 of each rise in pass current: gate, replica and bleeder form a second path to vout.
 xmsensediode  sense     sense     vss       vss       sg13_hv_nmos  w=1u      l=1u     ng=1      $ 0.9 uA at zero load, small to keep the sense pole near 6 MHz
-xmbleed       vout      sense     vss       vss       sg13_hv_nmos  w=100u    l=1u     ng=100    $ 100 x sense diode, 97 uA at zero load, off above 0.75 mA
+xmbleed       vout      sense     vss       vss       sg13_hv_nmos  w=100u    l=1u     ng=100    $ 100 x sense diode, 100 to 109 uA at zero load, off by 0.82 mA
 
 .ends ldo_pass

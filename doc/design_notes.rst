@@ -1,0 +1,186 @@
+==============================
+bidwell-regulator design notes
+==============================
+
+Each design failure met on the way is kept below with its cause and fix.
+Block figures come from scratch benches of the block alone with ideal bias,
+and regulator figures from ``signoff sim`` runs of the named bench, both on
+the schematic netlists.
+
+1 Bias
+======
+
+1.1 PMOS unit current high
+--------------------------
+
+The first PMOS reference leg had an NMOS sink without a cascode, whose drain
+sat at 0.58 to 0.84 V while the reference device sat at 0.23 V. Channel-length
+modulation raised the PU unit current by 4 % at tt and 6.6 % at fast_hot. An NU
+cascode at ncas was added; it leaves saturation at slow_cold, where the error
+is -1.7 %.
+
+1.2 Tail reference at the wrong drain voltage
+---------------------------------------------
+
+The NT reference diode ran at VDS = VGS (0.5 to 0.7 V), while the amplifier's
+tail drain sits at 0.27 to 0.42 V. The tail current then disagreed with the
+stage 2 sink and gave -2.6 mV of offset at fast_hot. An NT-size cascode at ncas
+now holds the reference drain near 0.31 V, and the offset is within 1.7 mV at
+fb.
+
+1.3 Larger PMOS-leg resistor starved the sink
+---------------------------------------------
+
+Raising the resistor of the PMOS leg to 170 to 190 kΩ, to put the PU drain
+0.25 V below vdd, starved that leg's NMOS sink at slow_cold (PU -3 to -5 %).
+The resistor is back at 150 kΩ, and the PU drain sits 0.19 to 0.22 V below
+vdd, which is all that 1.55 V leaves.
+
+2 Error amplifier
+=================
+
+2.1 First-stage gain too low
+----------------------------
+
+With RCM at 55 kΩ the first stage gave A1 = 1.05, because the 20/2 µm input
+pair at 2 µA is in moderate inversion (gm about 38 µS, not 55 µS). RCM was
+raised to 80 kΩ, and later to 100 kΩ for the load step (section 4.1).
+
+2.2 Gain near the top of the gate range
+---------------------------------------
+
+The stage 2 PMOS has only about 1 MΩ of output resistance with 0.33 V across it
+at fast_hot, so the amplifier alone gives a DC gain from fb to gate of 173 there
+(β times gain 151, against 260 planned). A longer or wider device lowered the n1
+pole to 11 to 16 MHz and was not kept. The regulator's load regulation at
+fast_hot is 1.53 mV over 0 to 50 mA (dc bench), so the shortfall costs little
+of the ±24 mV window; it stays open for the polished amplifier.
+
+2.3 Random offset above its budget
+----------------------------------
+
+A 40-sample Monte Carlo of amplifier and bias block gave 4.1 mV sigma at fb,
+13.9 mV 3-sigma at vout, against 9 mV budgeted. A third of it comes from the
+bias chain, whose tail and sink currents reach the amplifier through different
+mirrors. The 8-sample output_accuracy row is met with 0.73 % worst, and the
+larger units or a tail drawn from nbias are left for the polished block.
+
+3 Compensation
+==============
+
+3.1 Zero too low
+----------------
+
+With M9 at 40/1 µm, its gate capacitance (about 11 % of CC) and a branch A
+mirror pole near 15 MHz put the 45-degree point of the network's
+transadmittance at 1.8 MHz. A shorter, wider M9 (32/0.6 µm), a faster branch A
+mirror (12/1.5 µm) and a wider M7 and diode moved it to 2.0 MHz.
+
+3.2 Imbalance into the gate
+---------------------------
+
+With M7 and its diode at L = 1 µm, the 0.45 V between their drains pushed
+0.45 µA of imbalance into the gate. At L = 1.5 µm it is 0.29 µA.
+
+3.3 Branch A cannot supply the planned pull-up
+----------------------------------------------
+
+The plan expected about 40 µA from branch A on a 1 µs load release. The
+differentiator passes only CC·dV/dt, so ga moves by about τ·dV/dt (7 mV for
+100 mV/µs), and branch A adds under 1 µA over its 6 µA idle on a 1 µs ramp.
+The load step is carried by the small-signal loop instead (section 4.1); no
+fix in the cell.
+
+3.4 Miller capacitance spreads over corners
+-------------------------------------------
+
+The weak-inversion gm of M7 and M9 goes as 1/T and rppd moves by ±10 %, so the
+network's Miller capacitance runs from 12 pF (fast_hot) to 18 pF (slow_cold).
+This, with the same trend in the amplifier's transconductance, sets the spread
+of the crossover and of the phase margin; the slow_cold corner at 0.4 to 1 mA
+has the least margin. A bias current that rises with temperature would flatten
+it; not done.
+
+4 Regulator
+===========
+
+4.1 Load step at fast_hot
+-------------------------
+
+The first whole circuit missed both load-step rows at fast_hot, 131 and 134 mV
+(load_step bench). The undershoot occurs within 50 ns of the edge, while the
+pass device is still in weak inversion near 1 mA, and is set by how fast the
+compensation coupling and stage 2 can pull the gate.
+
+- RCM from 80 to 120 kΩ raised F and gave 107 and 97 mV, but the phase margin
+  at slow_cold and 1 mA fell to 38 degrees (loop bench).
+- RCM at 100 kΩ gave 116 and 112 mV with 58 degrees at slow_cold. The crossing
+  of fast and hot transistors with a 1.55 V supply then missed the undershoot
+  row at 120.2 mV.
+- Mirror gain K from 3 to 4 gave 101 and 108 mV at fast_hot and 104 and
+  111 mV at 1.55 V, with the least margin still 55 degrees. K = 5 lowered the
+  margin at slow_cold and 0.6 mA to 42 degrees. A stage 2 sink of 20 µA with RCM
+  at 80 kΩ gave no gain.
+
+K = 4 and RCM = 100 kΩ were kept. The low-supply crossing stays as two rows of
+the project's own.
+
+4.2 Quiescent current
+---------------------
+
+K = 4 added 2 µA to the compensation network. The divider was halved to 4.7 µA
+(32 kΩ rhigh units), which brings the quiescent current at tt to 51.4 µA
+(iq bench).
+
+4.3 Wider pass fingers cost phase margin
+----------------------------------------
+
+The pass device was first drawn with 0.8 µm fingers and a replica of four such
+fingers. Moving to 4 µm fingers and a one-finger replica, to save output
+capacitance, dropped the zero-load margin at slow_cold from 66 to 27 degrees
+and raised the fast_hot undershoot to 175 mV (loop and load_step benches). The
+loop gain then showed a sharper complex pole pair near 4 MHz. The 0.8 µm
+fingers were restored; their output capacitance with the device off is only
+0.4 pF more (6.9 against 6.5 pF at tt, from a scratch AC run).
+
+4.4 Replica ratio drifted over corners
+--------------------------------------
+
+A 0.8 µm replica against 10 µm pass fingers gave a ratio of 1:15000 at
+fast_hot and 1:26500 at slow_cold, because the narrow-width effect did not
+track, and the bleeder slope ran from 0.14 to 0.25. The replica now uses the
+pass device's own finger width.
+
+4.5 Bleeder slope and mismatch
+------------------------------
+
+The first replica path (one 0.76 µm replica, a 0.25 µm² mirror diode) spread the
+bleeder slope to 0.09 to 0.34 and the turn-off point to 0.4 to 1.4 mA under
+mismatch, and its slope at zero load was 0.27, above the 0.2 rule. A
+four-finger replica with a current limit, a 4 µm² diode and a mirror gain of 9
+give a slope of at most 0.166 and turn the bleeder off at 0.75 to 0.82 mA
+(dc bench at the three corners, rerun with a probe in series with the
+bleeder). The spread of this version under mismatch
+has not been run; a one-finger variant with gain 7 gave 0.153 ± 0.019 over 24
+samples at tt.
+
+4.6 Operating points that fell back to a transient
+--------------------------------------------------
+
+The loop bench at slow_cold and 50 mA found its operating point only through
+ngspice's transient fallback; a node hint near the heavy-load gate level fixed
+it. The function and startup benches start with en low, where nodes held only
+by leakage made the DC solution fail at slow_cold; both now ramp the supply
+from zero with en low and skip the operating point.
+
+5 Tools
+=======
+
+5.1 Strap resistance not modelled
+---------------------------------
+
+The sign-off netlist check refuses the kit's Rparasitic element as an unknown
+subcircuit, so the estimated 0.5 Ω of pass-device strap resistance (25 mV at
+50 mA) is not in the schematic. The dropout figure of 48.8 mV excludes it; with
+it the estimate is about 74 mV against the 250 mV limit. No row fails because
+of this, so it has no pending entry.
