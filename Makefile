@@ -9,7 +9,7 @@ BENCH   ?= function
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: setup sim typical signoff test test-measure pending lock
+.PHONY: setup sim typical plots signoff test test-measure pending lock
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -34,6 +34,11 @@ typical: setup
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
+
+# Datasheet plots, generated into doc/
+plots: setup
+	$(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
+	$(PYTHON) doc/plots.py
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests

@@ -1,6 +1,7 @@
 * ==============================================================================
 * ldo_bias.spice  ·  wide-swing cascode bias mirror with enable
 * ==============================================================================
+
 .subckt ldo_bias vdd vss ibias en enb ntail nbias ncas pbias pcas
 
 * enable inverter

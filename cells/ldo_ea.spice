@@ -1,6 +1,7 @@
 * ==============================================================================
 * ldo_ea.spice  ·  error amplifier, two stages
 * ==============================================================================
+
 .subckt ldo_ea vdd vss vref fb gate ntail nbias ncas
 
 * stage 1 tail
