@@ -16,7 +16,7 @@ PYTHON  ?= python3
 # ------------------------------------------------------------------------------
 
 setup:
-	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	$(PYTHON) -m pip install --no-cache-dir --quiet --root-user-action=ignore -r requirements.txt
 
 # ------------------------------------------------------------------------------
 # One bench at one corner
@@ -37,7 +37,7 @@ typical: setup
 
 # Datasheet plots, generated into doc/
 plots: setup
-	$(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
+	$(PYTHON) -m pip install --no-cache-dir --quiet --root-user-action=ignore matplotlib
 	$(PYTHON) doc/plots.py
 
 # ------------------------------------------------------------------------------

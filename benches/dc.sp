@@ -31,6 +31,11 @@ echo "load_regulation_mv = $&regulation"
 echo "gate_0ma_v = $&gate_light"
 echo "gate_50ma_v = $&gate_full"
 echo "gate_headroom_0ma_mv = $&headroom"
+
+
+* supply current against load, for the bleeder slope
+let supply = -i(vvdd)
+wrdata dc.dat supply
 .endc
 
 .end

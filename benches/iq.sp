@@ -21,8 +21,8 @@ set num_threads=1
 tran 10n 20u 0 50n
 
 * supply current less the load, averaged once settled
-meas tran supply avg i(vvdd) from=15u to=20u
-let idle = 1e6*(-supply - 50m)
+meas tran source_current avg i(vvdd) from=15u to=20u
+let idle = 1e6*(-source_current - 50m)
 echo "iq_ua = $&idle"
 .endc
 

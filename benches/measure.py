@@ -174,6 +174,24 @@ def plateau_ripple(time, v, load, least=2e-6, tail=0.25):
     return worst, count
 
 
+def bleeder_slope(load, supply, upto=1.5e-3):
+    """Largest |dI_bleed/dI_pass| over loads up to `upto`, from the supply current.
+
+    With the rest of the idle current constant, d(supply)/d(load) = 1/(1 - slope).
+    """
+    load, supply = _vectors(load, supply)
+    _rising(load, "load")
+    if abs(load[0]) > 1e-9:
+        raise MeasureError("load sweep does not start at zero")
+    keep = load <= upto * (1 + 1e-9)
+    if keep.sum() < 3:
+        raise MeasureError("too few points below the upper load")
+    gain = np.diff(supply[keep]) / np.diff(load[keep])
+    if np.any(gain <= 0):
+        raise MeasureError("supply current does not rise with the load")
+    return float(np.max(np.abs(1 - 1 / gain)))
+
+
 def dropout(vin, vout, reference=1.8, fall_pct=2.0):
     """VIN - VOUT where VOUT has fallen fall_pct below its value at VIN = reference."""
     vin, vout = _vectors(vin, vout)
@@ -242,6 +260,12 @@ def bench_load_step():
     print(f"overshoot_mv = {lift * 1e3:.2f}")
 
 
+def bench_dc():
+    # load, supply current
+    data = _read("dc.dat", 2)
+    print(f"bleeder_slope = {bleeder_slope(data[:, 0], data[:, 1]):.4f}")
+
+
 def bench_dropout():
     # supply, vout
     data = _read("dropout.dat", 2)
@@ -261,6 +285,7 @@ BENCHES = {
     "startup": bench_startup,
     "load_step": bench_load_step,
     "dropout": bench_dropout,
+    "dc": bench_dc,
     "changeover": bench_changeover,
 }
 

@@ -16,11 +16,12 @@ xm7       ma      ga      vss     vss  sg13_hv_nmos  w=36u    l=1.5u   ng=4  $ M
 * M7's drain sits about 0.45 V above the diode's; the 1.5 um length keeps the current error near 2 %.
 
 * branch A mirror, gain 4
-xma_in    ma      ma      vdd     vdd  sg13_hv_pmos  w=12u    l=1.5u   ng=2  $ mirror diode, pole near 17 MHz
-xma_o1    gate    ma      vdd     vdd  sg13_hv_pmos  w=12u    l=1.5u   ng=2  $ output unit, VSD,sat 0.12 to 0.16 V
-xma_o2    gate    ma      vdd     vdd  sg13_hv_pmos  w=12u    l=1.5u   ng=2  $ output unit
-xma_o3    gate    ma      vdd     vdd  sg13_hv_pmos  w=12u    l=1.5u   ng=2  $ output unit
-xma_o4    gate    ma      vdd     vdd  sg13_hv_pmos  w=12u    l=1.5u   ng=2  $ output unit
+* At 1.5 um length this mirror's pole near 17 MHz cost up to 20 degrees of margin at slow_cold.
+xma_in    ma      ma      vdd     vdd  sg13_hv_pmos  w=6u     l=0.75u  ng=1  $ mirror diode, small so its pole sits far above the crossover
+xma_o1    gate    ma      vdd     vdd  sg13_hv_pmos  w=6u     l=0.75u  ng=1  $ output unit, VSD,sat 0.12 to 0.16 V
+xma_o2    gate    ma      vdd     vdd  sg13_hv_pmos  w=6u     l=0.75u  ng=1  $ output unit
+xma_o3    gate    ma      vdd     vdd  sg13_hv_pmos  w=6u     l=0.75u  ng=1  $ output unit
+xma_o4    gate    ma      vdd     vdd  sg13_hv_pmos  w=6u     l=0.75u  ng=1  $ output unit
 * The outputs are not cascoded, because the pass gate sits only 0.33 V below vdd at fast_hot and no load.
 
 * branch B bias sink

@@ -16,7 +16,7 @@ XM2      n1     fb     tail   vss   sg13_hv_nmos  w=20u   l=2u     ng=2   $ matc
 * The resistor carries no current at balance, so the mirror sets no systematic offset.
 XM4a     diode  diode  vdd    vdd   sg13_hv_pmos  w=4u    l=1u     ng=1   $ 2 uA, one finger of M3, short L keeps n1 under 0.2 pF
 XM4b     n1     diode  vdd    vdd   sg13_hv_pmos  w=4u    l=1u     ng=1   $ matched to XM4a
-XRcm     n1     diode  vss          rppd          w=0.5u  l=196u   b=0    $ RCM 100 kOhm, A1 near 1.9, fast enough for the 1 us load edge
+XRcm     n1     diode  vss          rppd          w=0.5u  l=215u   b=0    $ RCM 110 kOhm, A1 near 2, fast enough for the 1 us load edge
 
 * stage 2 source
 * At the diode's gate voltage XM3 carries exactly the sink current, 8 times the load's 2 uA.

@@ -44,7 +44,7 @@ vdd, which is all that 1.55 V leaves.
 
 With RCM at 55 kΩ the first stage gave A1 = 1.05, because the 20/2 µm input
 pair at 2 µA is in moderate inversion (gm about 38 µS, not 55 µS). RCM was
-raised to 80 kΩ, and later to 100 kΩ for the load step (section 4.1).
+raised to 80 kΩ, and later to 110 kΩ for the load step (section 4.1).
 
 2.2 Gain near the top of the gate range
 ---------------------------------------
@@ -53,7 +53,7 @@ The stage 2 PMOS has only about 1 MΩ of output resistance with 0.33 V across it
 at fast_hot, so the amplifier alone gives a DC gain from fb to gate of 173 there
 (β times gain 151, against 260 planned). A longer or wider device lowered the n1
 pole to 11 to 16 MHz and was not kept. The regulator's load regulation at
-fast_hot is 1.53 mV over 0 to 50 mA (dc bench), so the shortfall costs little
+fast_hot is 1.84 mV over 0 to 50 mA (dc bench), so the shortfall costs little
 of the ±24 mV window; it stays open for the polished amplifier.
 
 2.3 Random offset above its budget
@@ -63,7 +63,8 @@ A 40-sample Monte Carlo of amplifier and bias block gave 4.1 mV sigma at fb,
 13.9 mV 3-sigma at vout, against 9 mV budgeted. A third of it comes from the
 bias chain, whose tail and sink currents reach the amplifier through different
 mirrors. The 8-sample output_accuracy row is met with 0.73 % worst, and the
-larger units or a tail drawn from nbias are left for the polished block.
+larger units or a tail drawn from nbias are left for the polished block. The
+row now reads 0.55 % worst.
 
 3 Compensation
 ==============
@@ -91,7 +92,19 @@ differentiator passes only CC·dV/dt, so ga moves by about τ·dV/dt (7 mV for
 The load step is carried by the small-signal loop instead (section 4.1); no
 fix in the cell.
 
-3.4 Miller capacitance spreads over corners
+3.4 Branch A mirror pole
+------------------------
+
+With 12/1.5 µm devices the branch A mirror had its pole near 17 MHz. In the
+regulator the loop gain stays near 0 dB from about 2 to 9 MHz, so that pole
+decided where it finally crossed: at slow_cold between 0.2 and 0.6 mA the
+margin was 47 to 55 degrees (loop bench). The mirror is now 6/0.75 µm, which
+raised the least margin over every corner and load to 81 degrees with RCM at
+100 kΩ, and left room to raise RCM to 110 kΩ (section 4.1). The shorter
+output devices lower branch A's output resistance; load regulation stays
+under 2 mV.
+
+3.5 Miller capacitance spreads over corners
 -------------------------------------------
 
 The weak-inversion gm of M7 and M9 goes as 1/T and rppd moves by ±10 %, so the
@@ -122,15 +135,18 @@ compensation coupling and stage 2 can pull the gate.
   margin at slow_cold and 0.6 mA to 42 degrees. A stage 2 sink of 20 µA with RCM
   at 80 kΩ gave no gain.
 
-K = 4 and RCM = 100 kΩ were kept. The low-supply crossing stays as two rows of
-the project's own.
+K = 4 and RCM = 100 kΩ were kept at first. The low-supply crossing stays as two
+rows of the project's own. After the branch A mirror was made faster (section
+3.4), RCM = 120 kΩ gave 97 and 94 mV at fast_hot but only 58 degrees at
+slow_cold and 0 mA, and RCM = 110 kΩ, now kept, gives 97.5 and 100.7 mV at
+fast_hot, 100.6 and 103.9 mV at 1.55 V, and at least 66 degrees (sign-off run).
 
 4.2 Quiescent current
 ---------------------
 
 K = 4 added 2 µA to the compensation network. The divider was halved to 4.7 µA
-(32 kΩ rhigh units), which brings the quiescent current at tt to 51.4 µA
-(iq bench).
+(32 kΩ rhigh units), which brought the quiescent current at tt to 51.4 µA
+(iq bench). The larger bleeder reference of section 4.7 raised it to 52.6 µA.
 
 4.3 Wider pass fingers cost phase margin
 ----------------------------------------
@@ -160,9 +176,7 @@ mismatch, and its slope at zero load was 0.27, above the 0.2 rule. A
 four-finger replica with a current limit, a 4 µm² diode and a mirror gain of 9
 give a slope of at most 0.166 and turn the bleeder off at 0.75 to 0.82 mA
 (dc bench at the three corners, rerun with a probe in series with the
-bleeder). The spread of this version under mismatch
-has not been run; a one-finger variant with gain 7 gave 0.153 ± 0.019 over 24
-samples at tt.
+bleeder). Its spread under mismatch turned out too wide (section 4.7).
 
 4.6 Operating points that fell back to a transient
 --------------------------------------------------
@@ -173,6 +187,29 @@ it. The function and startup benches start with en low, where nodes held only
 by leakage made the DC solution fail at slow_cold; both now ramp the supply
 from zero with en low and skip the operating point.
 
+4.7 Bleeder slope under mismatch
+--------------------------------
+
+The bleeder slope was first added as a row with eight mismatch samples at
+every corner, and one sample reached 0.214 to 0.237 against the 0.2 rule (dc
+bench). The spread came from small weak-inversion devices: a replica of four
+0.8 by 0.45 µm fingers, a one-finger sense diode and a 100:1 bleeder mirror.
+The replica now has sixteen fingers (1:1562), the replica diode two and the
+sense diode two fingers, the reference into the sense node is doubled to
+2.2 µA and the bleeder mirror is 50:1, with the replica mirror gain at 5. The
+worst sample is 0.174 and the nominal slope 0.16 to 0.17. The replica's
+current at 50 mA is 1.9 to 2.1 µA, held by the limit device.
+
+4.8 Gain margin
+---------------
+
+The loop gain's shelf near 0 dB ends where the phase falls through -180
+degrees at 15 to 20 MHz, so the gain margin is only 5.0 to 5.2 dB at slow_cold
+between 0.4 and 1 mA (loop bench); it is 7 dB or more elsewhere. No row of the
+specification bounds it. The shelf level is about F/(2·K·gm_a), which rises at
+slow_cold with the first stage's gain; a first stage whose gain does not rise
+in the cold would lower it. It is left for the polished amplifier.
+
 5 Tools
 =======
 
@@ -181,6 +218,6 @@ from zero with en low and skip the operating point.
 
 The sign-off netlist check refuses the kit's Rparasitic element as an unknown
 subcircuit, so the estimated 0.5 Ω of pass-device strap resistance (25 mV at
-50 mA) is not in the schematic. The dropout figure of 48.8 mV excludes it; with
+50 mA) is not in the schematic. The dropout figure of 48.7 mV excludes it; with
 it the estimate is about 74 mV against the 250 mV limit. No row fails because
 of this, so it has no pending entry.

@@ -237,6 +237,44 @@ def test_ripple_refuses_flat_or_truncated_load():
 
 
 # ------------------------------------------------------------------------------
+# Bleeder slope
+# ------------------------------------------------------------------------------
+
+def bleeder_supply(slopes, knee=0.4e-3, idle=50e-6, divider=4.7e-6):
+    """Supply current over a 0.1 mA load grid for a bleeder that fades in two pieces."""
+    passing = np.linspace(0, 3e-3, 30001)
+    first, second = slopes
+    bleed = np.where(passing < knee, 100e-6 - first * passing,
+                     100e-6 - first * knee - second * (passing - knee))
+    bleed = np.maximum(bleed, 0)
+    load = passing - bleed - divider
+    grid = np.arange(0, 2.01e-3, 0.1e-3)
+    return grid, np.interp(grid, load, passing) + idle
+
+
+@pytest.mark.parametrize("slopes", [(0.16, 0.08), (0.08, 0.16)])
+def test_bleeder_slope_known_in_both_orders(slopes):
+    load, supply = bleeder_supply(slopes)
+    assert measure.bleeder_slope(load, supply) == pytest.approx(max(slopes), abs=0.01)
+
+
+def test_bleeder_slope_catches_factor_of_two():
+    load, supply = bleeder_supply((0.1, 0.1))
+    load2, supply2 = bleeder_supply((0.2, 0.2))
+    assert measure.bleeder_slope(load2, supply2) == pytest.approx(2 * measure.bleeder_slope(load, supply), rel=0.05)
+
+
+def test_bleeder_slope_refuses_bad_records():
+    load, supply = bleeder_supply((0.16, 0.08))
+    with pytest.raises(measure.MeasureError):
+        measure.bleeder_slope(load[:2], supply[:2])
+    with pytest.raises(measure.MeasureError):
+        measure.bleeder_slope(load, supply[::-1])
+    with pytest.raises(measure.MeasureError):
+        measure.bleeder_slope(supply, load)
+
+
+# ------------------------------------------------------------------------------
 # Dropout
 # ------------------------------------------------------------------------------
 
