@@ -2,13 +2,8 @@
 # ==============================================================================
 # measure.py  ·  figures from bench waveforms and loop data
 # ==============================================================================
-"""Figures that ngspice's own measures cannot give.
-
-Each bench deck writes its vectors with wrdata into its run folder, and
-`python3 benches/measure.py BENCH` prints the figures as `name = value`.
-Every function raises MeasureError when its input cannot give the figure,
-so a garbled or truncated record never turns into a number.
-"""
+# Every function raises MeasureError when its input cannot give the figure,
+# so a garbled or truncated record never turns into a number.
 
 import os
 import sys

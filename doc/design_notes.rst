@@ -204,8 +204,8 @@ current at 50 mA is 1.9 to 2.1 µA, held by the limit device.
 ---------------
 
 The loop gain's shelf near 0 dB ends where the phase falls through -180
-degrees at 15 to 20 MHz, so the gain margin is only 5.0 to 5.2 dB at slow_cold
-between 0.4 and 1 mA (loop bench); it is 7 dB or more elsewhere. No row of the
+degrees at 15 to 20 MHz, so the gain margin is only 5.0 to 6.4 dB at slow_cold
+between 0.1 and 1 mA (loop bench); it is 7.4 dB or more elsewhere. No row of the
 specification bounds it. The shelf level is about F/(2·K·gm_a), which rises at
 slow_cold with the first stage's gain; a first stage whose gain does not rise
 in the cold would lower it. It is left for the polished amplifier.

@@ -2,12 +2,6 @@
 # ==============================================================================
 # plots.py  ·  datasheet plots from the loop and load-step benches
 # ==============================================================================
-"""Writes doc/loop_gain.png and doc/load_step.png.
-
-Each corner is simulated with `signoff sim` on the schematic netlists, and the
-plots are drawn from the data that the benches write into their run folders.
-"""
-
 import os
 import subprocess
 import sys
