@@ -32,7 +32,6 @@ echo "gate_0ma_v = $&gate_light"
 echo "gate_50ma_v = $&gate_full"
 echo "gate_headroom_0ma_mv = $&headroom"
 
-
 * supply current against load, for the bleeder slope
 let supply = -i(vvdd)
 wrdata dc.dat supply

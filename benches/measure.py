@@ -48,6 +48,22 @@ def return_ratio(tv, ti):
     return (tv * ti - 1) / (tv + ti + 2)
 
 
+def loop_phase(t):
+    """Unwrapped phase in degrees, shifted so that the first point lies within ±180."""
+    phase = np.degrees(np.unwrap(np.angle(t)))
+    return phase - 360.0 * np.round(phase[0] / 360.0)
+
+
+def loop_record(data):
+    """Frequency and return ratio from the loop bench's wrdata columns.
+
+    wrdata pairs each vector with its own scale: f, re(tv), f, im(tv), f, re(ti), f, im(ti).
+    """
+    tv = data[:, 1] + 1j * data[:, 3]
+    ti = data[:, 5] + 1j * data[:, 7]
+    return data[:, 0], return_ratio(tv, ti)
+
+
 def loop_figures(freq, t):
     """Phase margin, unity-gain frequency and gain margin of a return ratio.
 
@@ -66,8 +82,7 @@ def loop_figures(freq, t):
     if magnitude[0] <= 1:
         raise MeasureError("loop gain is below unity at the lowest frequency")
 
-    phase = np.degrees(np.unwrap(np.angle(t)))
-    phase -= 360.0 * np.round(phase[0] / 360.0)
+    phase = loop_phase(t)
     if abs(phase[0]) > 90:
         raise MeasureError(f"loop phase at the lowest frequency is {phase[0]:.0f} deg, "
                            "so the feedback is not negative there")
@@ -224,12 +239,7 @@ def _read(name, columns):
 
 
 def bench_loop():
-    # wrdata pairs each vector with its own scale: f, re(tv), f, im(tv), f, re(ti), f, im(ti)
-    data = _read("loop.dat", 8)
-    freq = data[:, 0]
-    tv = data[:, 1] + 1j * data[:, 3]
-    ti = data[:, 5] + 1j * data[:, 7]
-    margin, ugf, gain_margin = loop_figures(freq, return_ratio(tv, ti))
+    margin, ugf, gain_margin = loop_figures(*loop_record(_read("loop.dat", 8)))
     print(f"pm_deg = {margin:.2f}")
     print(f"ugf_hz = {ugf:.5g}")
     if gain_margin is not None:

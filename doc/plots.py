@@ -39,10 +39,8 @@ def loop_gain():
         folder = simulate("loop", corner)
         for load, label in LOADS.items():
             data = np.loadtxt(os.path.join(folder, f"{corner}_iload_{load}", "loop.dat"))
-            freq = data[:, 0]
-            t = measure.return_ratio(data[:, 1] + 1j * data[:, 3], data[:, 5] + 1j * data[:, 7])
-            phase = np.degrees(np.unwrap(np.angle(t)))
-            phase -= 360 * np.round(phase[0] / 360)
+            freq, t = measure.loop_record(data)
+            phase = measure.loop_phase(t)
             name = f"{corner}, {label}"
             top.semilogx(freq, 20 * np.log10(np.abs(t)), STYLES[corner], color=colours[load], label=name)
             bottom.semilogx(freq, phase, STYLES[corner], color=colours[load])
