@@ -18,8 +18,7 @@ iload   vout   0      {iload}
 
 * regulator
 xbias     vdd 0 ibias en enb ntail nbias ncas pbias pcas  ldo_bias
-xea       vdd 0 vref fbea gate ntail nbias ncas           ldo_ea
-xcomp     vdd 0 vout gate nbias ncas pbias pcas           ldo_comp
+xcore     vdd 0 vref fbea vout gate ntail nbias ncas pbias pcas  ldo_core
 xpass     vdd 0 gate vout en nbias                        ldo_pass
 xdivider  vout fbdiv 0                                    ldo_divider
 xcout     vout 0                                          ldo_cout
