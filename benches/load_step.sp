@@ -1,20 +1,22 @@
-bidwell-regulator load_step: 1 to 50 mA and back
+bidwell-regulator load_step: low level to 50 mA and back
 * ==============================================================================
-* load_step.sp  ·  1 to 50 mA and back, 1 us edges
+* load_step.sp  ·  low level to 50 mA and back, 1 us edges
 * ==============================================================================
 
 .include ../cells/ldo.spice
+
+.param ilow = 1m ibias = 2u
 
 * supply, reference and bias
 vvdd    vdd    0      {vdd}
 vvref   vrefs  0      {vref}
 rvref   vrefs  vref   10k
-iibias  vdd    ibias  2u
+iibias  vdd    ibias  {ibias}
 ribias  vdd    ibias  20meg
 ren     vdd    en     1k
 
 * rising edge at 20 us, falling edge at 50 us
-iload   vout   0      pwl(0 1m 20u 1m 21u 50m 50u 50m 51u 1m)
+iload   vout   0      pwl(0 {ilow} 20u {ilow} 21u 50m 50u 50m 51u {ilow})
 xdut    vdd 0 vout vref ibias en  ldo
 
 .control

@@ -6,15 +6,20 @@ bidwell-regulator loop: return ratio at fb by double injection
 * The top level cannot be broken at fb, so its leaf cells are placed here
 * exactly as in ldo.spice, with the injection between divider and amplifier.
 
+.param ibias = 2u cextra = 0
+
 * supply, reference and bias
 vvdd    vdd    0      {vdd}
 vvref   vrefs  0      {vref}
 rvref   vrefs  vref   10k
-iibias  vdd    ibias  2u
+iibias  vdd    ibias  {ibias}
 ribias  vdd    ibias  20meg
 ren     vdd    en     1k
 
 iload   vout   0      {iload}
+
+* capacitance of the supplied domain beside the on-chip 100 pF
+cuser   vout   0      {cextra + 1f}
 
 * regulator
 xbias     vdd 0 ibias en enb ntail nbias ncas pbias pcas  ldo_bias
@@ -34,8 +39,10 @@ iinj    0      fbea   dc 0 ac 0
 .control
 set num_threads=1
 
+* The sweep runs far beyond the crossover, so that every record reaches -180 deg.
+
 * voltage injection
-ac dec 40 10 1g
+ac dec 40 10 100g
 let tv = -v(fbdiv)/v(fbea)
 let tvre = real(tv)
 let tvim = imag(tv)
@@ -43,7 +50,7 @@ let tvim = imag(tv)
 * current injection
 alter vinj acmag=0
 alter iinj acmag=1
-ac dec 40 10 1g
+ac dec 40 10 100g
 let ti = -i(vinj)/(1+i(vinj))
 let tire = real(ti)
 let tiim = imag(ti)

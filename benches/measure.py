@@ -153,6 +153,57 @@ def step_deviation(time, v, edge, until, before=2e-6):
     return level - np.min(v[window]), np.max(v[window]) - level
 
 
+def ring_ratio(time, v, start, stop, floor_share=0.01, floor=50e-6):
+    """Largest ratio of successive same-polarity swings of v about its settled level.
+
+    The settled level is the mean over the last 20% of [start, stop], and the
+    count starts at the largest deviation, so a small offset ahead of the edge
+    is no lobe. From there the record is cut into lobes where it crosses the
+    level, each taken at its extreme. Swings under floor_share of the largest,
+    or under floor volts, are no lobe, so a response that never crosses its
+    level gives 0.
+    """
+    time, v = _vectors(time, v)
+    _rising(time, "time")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("ring window lies outside the record")
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 20:
+        raise MeasureError("too few points in the ring window")
+    t, deviation = time[window], v[window]
+    late = t >= stop - 0.2 * (stop - start)
+    deviation = deviation - np.mean(deviation[late])
+
+    peak = int(np.argmax(np.abs(deviation)))
+    largest = abs(deviation[peak])
+    if largest == 0:
+        return 0.0
+    least = max(floor_share * largest, floor)
+    if np.ptp(deviation[late]) > 2 * least:
+        raise MeasureError("record ends before the ring dies out")
+    deviation = deviation[peak:]
+
+    # lobes between crossings of the settled level, with hysteresis of `least`
+    lobes, sign, extreme = [], 0, 0.0
+    for value in deviation:
+        if sign == 0:
+            if abs(value) > least:
+                sign, extreme = np.sign(value), value
+        elif np.sign(value) == sign or abs(value) <= least:
+            if abs(value) > abs(extreme) and np.sign(value) == sign:
+                extreme = value
+        else:
+            lobes.append(extreme)
+            sign, extreme = np.sign(value), value
+    if sign != 0:
+        lobes.append(extreme)
+
+    ratio = 0.0
+    for first, second in zip(lobes, lobes[2:]):
+        ratio = max(ratio, abs(second) / abs(first))
+    return float(ratio)
+
+
 def plateau_ripple(time, v, load, least=2e-6, tail=0.25):
     """Largest peak-to-peak of v over the last `tail` share of each load plateau.
 
@@ -240,10 +291,11 @@ def _read(name, columns):
 
 def bench_loop():
     margin, ugf, gain_margin = loop_figures(*loop_record(_read("loop.dat", 8)))
+    if gain_margin is None:
+        raise MeasureError("loop phase never falls through -180 deg below unity gain within the record")
     print(f"pm_deg = {margin:.2f}")
     print(f"ugf_hz = {ugf:.5g}")
-    if gain_margin is not None:
-        print(f"gm_db = {gain_margin:.2f}")
+    print(f"gm_db = {gain_margin:.2f}")
 
 
 def bench_startup():
@@ -258,11 +310,17 @@ def bench_startup():
 def bench_load_step():
     # time, vout, time, rising edge, time, falling edge
     data = _read("load_step.dat", 6)
-    rise, fall = float(data[0, 3]), float(data[0, 5])
-    drop, _ = step_deviation(data[:, 0], data[:, 1], rise, fall)
-    _, lift = step_deviation(data[:, 0], data[:, 1], fall, data[-1, 0])
+    time, vout = data[:, 0], data[:, 1]
+    rise, fall, end = float(data[0, 3]), float(data[0, 5]), float(data[-1, 0])
+    drop, _ = step_deviation(time, vout, rise, fall)
+    _, lift = step_deviation(time, vout, fall, end)
+    ring_rise = ring_ratio(time, vout, rise, fall)
+    ring_fall = ring_ratio(time, vout, fall, end)
     print(f"undershoot_mv = {drop * 1e3:.2f}")
     print(f"overshoot_mv = {lift * 1e3:.2f}")
+    print(f"ring_ratio_rise = {ring_rise:.4f}")
+    print(f"ring_ratio_fall = {ring_fall:.4f}")
+    print(f"ring_ratio = {max(ring_rise, ring_fall):.4f}")
 
 
 def bench_dc():
