@@ -5,8 +5,11 @@ bidwell-regulator dropout: supply swept down at full load
 
 .include ../cells/ldo.spice
 
-* supply, reference and bias
-vvdd    vdd    0      {vdd}
+* supply through the strap, reference and bias
+* The pass device's source strap, about 0.5 Ohm of metal, is estimated here in
+* the supply, because the sign-off netlist check refuses Rparasitic in a cell.
+vvdd    supply 0      {vdd}
+xstrap  supply vdd    Rparasitic  r=0.5
 vvref   vrefs  0      {vref}
 rvref   vrefs  vref   10k
 iibias  vdd    ibias  2u

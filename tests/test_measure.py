@@ -190,6 +190,63 @@ def test_step_deviation_refuses_window_outside():
         measure.step_deviation(time, v, 50e-6, 20e-6)
 
 
+def damped_ring(ratio, start=20e-6, stop=50e-6, frequency=5e6, amplitude=0.05, points=60001):
+    """A ring after an edge whose same-polarity swings shrink by `ratio` each cycle."""
+    time = np.linspace(0, stop + 10e-6, points)
+    tau = 1 / (frequency * math.log(1 / ratio))
+    after = np.clip(time - start - 1e-7, 0, None)
+    v = 1.2 - amplitude * np.exp(-after / tau) * np.sin(2 * np.pi * frequency * after)
+    return time, v
+
+
+@pytest.mark.parametrize("ratio", [0.6, 0.3, 0.1])
+def test_ring_ratio_of_damped_cosine(ratio):
+    time, v = damped_ring(ratio)
+    assert measure.ring_ratio(time, v, 20e-6, 50e-6) == pytest.approx(ratio, rel=0.02)
+
+
+def test_ring_ratio_catches_square_of_decay():
+    time, v = damped_ring(0.5)
+    time2, v2 = damped_ring(0.25)
+    assert measure.ring_ratio(time2, v2, 20e-6, 50e-6) == pytest.approx(
+        measure.ring_ratio(time, v, 20e-6, 50e-6) ** 2, rel=0.03)
+
+
+def test_ring_ratio_of_record_without_ring():
+    time = np.linspace(0, 60e-6, 60001)
+    v = 1.2 - 0.08 * np.exp(-np.clip(time - 20e-6, 0, None) / 1e-6) * (time > 20e-6)
+    assert measure.ring_ratio(time, v, 20e-6, 50e-6) == 0.0
+
+
+def test_ring_ratio_ignores_offset_ahead_of_edge():
+    time, v = damped_ring(0.3)
+    v = v + 0.002 * (time < 20.1e-6)
+    assert measure.ring_ratio(time, v, 20e-6, 50e-6) == pytest.approx(0.3, rel=0.02)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.5), (0.5, 0.2)])
+def test_ring_ratio_picks_worst_in_both_orders(first, second):
+    # a fast ring that dies first and a slower one that decays less, and the reverse
+    time = np.linspace(0, 60e-6, 240001)
+    after = np.clip(time - 20e-6, 0, None)
+    edge = time > 20e-6
+    fast = 0.05 * np.exp(-after * 8e6 * math.log(1 / first)) * np.cos(2 * np.pi * 8e6 * after)
+    slow = 0.004 * np.exp(-after * 1e6 * math.log(1 / second)) * np.cos(2 * np.pi * 1e6 * after)
+    ratio = measure.ring_ratio(time, 1.2 + edge * (fast + slow), 20e-6, 50e-6)
+    assert ratio >= max(first, second) * 0.9
+    assert ratio <= 1
+
+
+def test_ring_ratio_refuses_truncated_record():
+    time, v = damped_ring(0.99)
+    with pytest.raises(measure.MeasureError):
+        measure.ring_ratio(time[:25000], v[:25000], 20e-6, 50e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.ring_ratio(time, v, 20e-6, 50e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.ring_ratio(v, time, 20e-6, 50e-6)
+
+
 def staircase(ring_decay, steps=6, ringing_steps=None):
     time = np.linspace(0, 5e-6 + steps * 8e-6, 200001)
     load = np.zeros_like(time)
@@ -308,16 +365,28 @@ def run_bench(name, folder):
                           capture_output=True, text=True, env=env)
 
 
-def test_command_prints_loop_figures(tmp_path):
-    freq, t = two_pole(1000, 1e3, 3e6)
+def write_loop(folder, freq, t):
     tv, ti = t, np.full_like(t, 1e12)
     rows = np.column_stack([freq, tv.real, freq, tv.imag, freq, ti.real, freq, ti.imag])
-    np.savetxt(tmp_path / "loop.dat", rows)
+    np.savetxt(folder / "loop.dat", rows)
+
+
+def test_command_prints_loop_figures(tmp_path):
+    freq, t = two_pole(1000, 1e3, 3e6)
+    write_loop(tmp_path, freq, t / (1 + 1j * freq / 1e9))
     result = run_bench("loop", tmp_path)
     assert result.returncode == 0, result.stderr
     expect_margin, _ = two_pole_answer(1000, 1e3, 3e6)
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["pm_deg"]) == pytest.approx(expect_margin, abs=0.5)
+    assert float(figures["gm_db"]) > 30
+
+
+def test_command_fails_when_phase_never_reaches_180(tmp_path):
+    write_loop(tmp_path, *two_pole(1000, 1e3, 3e6))
+    result = run_bench("loop", tmp_path)
+    assert result.returncode != 0
+    assert "-180" in result.stderr
 
 
 def test_command_fails_on_missing_or_garbled_file(tmp_path):
