@@ -9,7 +9,7 @@ BENCH   ?= function
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: setup sim typical plots signoff test test-measure pending lock
+.PHONY: setup sim typical plots signoff test test-measure pending lock rules
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -61,5 +61,9 @@ pending:
 
 test-measure:
 	$(PYTHON) -m pytest -q tests
+
+# Own layout rules on the drawn core: LU.b and wide-line spacing
+rules:
+	$(PYTHON) layout/rules.py build/gds/ldo_core.gds --cell ldo_core
 
 test: setup test-measure signoff
