@@ -8,8 +8,9 @@ CORNERS := tt slow_cold fast_hot
 BENCH   ?= function
 CORNER  ?= tt
 PYTHON  ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: setup sim typical plots signoff test test-measure pending lock rules
+.PHONY: setup sim typical plots layout layout-plot rules signoff test test-measure pending lock
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -41,6 +42,16 @@ plots: setup
 	$(PYTHON) doc/plots.py
 
 # ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+layout:
+	$(PYTHON_EXE) layout/ldo_core.py build/gds/ldo_core.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_core.py build/gds/ldo_core.gds doc/ldo_core_layout.png
+
+# ------------------------------------------------------------------------------
 # Sign-off and tests
 # ------------------------------------------------------------------------------
 
@@ -66,4 +77,4 @@ test-measure:
 rules:
 	$(PYTHON) layout/rules.py build/gds/ldo_core.gds --cell ldo_core
 
-test: setup test-measure signoff
+test: setup test-measure layout rules signoff

@@ -50,10 +50,6 @@ XMk6     sink6  nbias  vss    vss   sg13_hv_nmos  w=4u    l=2u     ng=1   $ NU s
 XMk7     sink7  nbias  vss    vss   sg13_hv_nmos  w=4u    l=2u     ng=1   $ NU sink, 2 uA
 XMk8     sink8  nbias  vss    vss   sg13_hv_nmos  w=4u    l=2u     ng=1   $ NU sink, 2 uA
 
-* wire loads
-xwiren1    n1     vss                 cparasitic    c=10f                   $ n1 to XM3 gate, about 50 um
-xwirediode diode  vss                 cparasitic    c=5f                    $ mirror gate line
-xwiretail  tail   vss                 cparasitic    c=5f                    $ common-centroid tail strap
 
 .ends ldo_ea
 
@@ -101,10 +97,5 @@ xmb_c2    gate    ncas    b_out   vss  sg13_hv_nmos  w=4u     l=2u     ng=1  $ o
 xmb_c3    gate    ncas    b_out   vss  sg13_hv_nmos  w=4u     l=2u     ng=1  $ output cascode
 xmb_c4    gate    ncas    b_out   vss  sg13_hv_nmos  w=4u     l=2u     ng=1  $ output cascode
 
-* wire loads
-xwirega   ga      vss                  cparasitic    c=5f                     $ CC plate to M7 gate
-xwiregb   gb      vss                  cparasitic    c=5f                     $ CC plate to M9 gate
-xwirema   ma      vss                  cparasitic    c=10f                    $ gate line of the five branch A PMOS
-xwiremb   mb      vss                  cparasitic    c=10f                    $ gate line of the five branch B NMOS
 
 .ends ldo_comp
