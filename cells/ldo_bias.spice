@@ -16,15 +16,15 @@ XMnc0    nbias  ncas   nref   vss   sg13_hv_nmos  w=4u    l=2u     ng=1   $ NU c
 XMn0     nref   nbias  vss    vss   sg13_hv_nmos  w=4u    l=2u     ng=1   $ NU, diode through its cascode
 
 * pmos reference leg
-XMnc1    pcas   ncas   nleg   vss   sg13_hv_nmos  w=4u    l=2u     ng=1   $ NU cascode, may leave saturation at slow_cold
+XMnc1    pcas   ncas   nleg   vss   sg13_hv_nmos  w=4u    l=2u     ng=1   $ NU cascode, 45 mV above VDS,sat at slow_cold and 1.55 V
 XMn1     nleg   nbias  vss    vss   sg13_hv_nmos  w=4u    l=2u     ng=1   $ NU, 2 uA
-XRp      pbias  pcas   vss          rppd          w=0.5u  l=290u   b=0    $ 150 kOhm, more would starve XMn1 at slow_cold
-XMpc1    pbias  pcas   pref   vdd   sg13_hv_pmos  w=4u    l=2u     ng=1   $ PU cascode, reference drain at vdd - 0.25 V
-XMp1     pref   pbias  vdd    vdd   sg13_hv_pmos  w=4u    l=2u     ng=1   $ PU, diode through its cascode
+XRp      pbias  pcas   vss          rppd          w=0.5u  l=164u   b=0    $ 85 kOhm, splits the 1.55 V headroom between XMp1 and XMnc1
+XMpc1    pbias  pcas   pref   vdd   sg13_hv_pmos  w=24u   l=1u     ng=1   $ PU cascode, wide so its VSG sits below the unit's
+XMp1     pref   pbias  vdd    vdd   sg13_hv_pmos  w=8u    l=2u     ng=1   $ PU, diode through its cascode, VSD 0.22 V
 
 * tail reference leg
-XMp2     ptail  pbias  vdd    vdd   sg13_hv_pmos  w=4u    l=2u     ng=1   $ PU, 2 uA
-XMpc2    ntail  pcas   ptail  vdd   sg13_hv_pmos  w=4u    l=2u     ng=1   $ PU cascode
+XMp2     ptail  pbias  vdd    vdd   sg13_hv_pmos  w=8u    l=2u     ng=1   $ PU, 2 uA
+XMpc2    ntail  pcas   ptail  vdd   sg13_hv_pmos  w=24u   l=1u     ng=1   $ PU cascode
 XMtc0    ntail  ncas   tref   vss   sg13_hv_nmos  w=20u   l=2u     ng=2   $ NT-size cascode, holds the NT drain near 0.35 V like the tail
 XMt0     tref   ntail  vss    vss   sg13_hv_nmos  w=20u   l=2u     ng=2   $ NT, diode through its cascode, weak inversion
 

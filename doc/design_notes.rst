@@ -36,6 +36,23 @@ Raising the resistor of the PMOS leg to 170 to 190 kΩ, to put the PU drain
 The resistor is back at 150 kΩ, and the PU drain sits 0.19 to 0.22 V below
 vdd, which is all that 1.55 V leaves.
 
+1.4 Supply rejection lost at the low supply
+-------------------------------------------
+
+At slow_cold and 1.55 V the NMOS cascode of the PMOS reference leg sat at
+VDS = 0.05 V, far below its VDS,sat of 0.2 V, because the leg stacks the PU
+unit's VSG, the 0.3 V resistor drop and two NMOS saturation voltages in 1.55 V.
+Its sink node then followed the supply, the leg current moved by about 20 % per
+volt, and the tail and branch A currents carried the ripple into n1. The 1 kHz
+rejection was 35 dB there against 56 dB at 1.8 V (psrr bench). Which node
+carried it came from a scratch AC run printing the ripple on every bias node.
+
+The PU units are now 8/2 µm and their cascodes 24/1 µm, so the cascode's VSG
+sits just below the unit's, and the resistor is 85 kΩ. At slow_cold and 1.55 V
+the cascode now has 45 mV and the PU unit 70 mV over VDS,sat, and the 1 kHz
+rejection is 55 to 58 dB over the corners (psrr bench). The PU unit keeps
+35 mV over VDS,sat at fast_hot.
+
 2 Error amplifier
 =================
 
@@ -209,6 +226,66 @@ between 0.1 and 1 mA (loop bench); it is 7.4 dB or more elsewhere. No row of the
 specification bounds it. The shelf level is about F/(2·K·gm_a), which rises at
 slow_cold with the first stage's gain; a first stage whose gain does not rise
 in the cold would lower it. It is left for the polished amplifier.
+
+4.9 Gain margin lost to the gate resonance
+------------------------------------------
+
+Above the compensation zero the Miller branches act as a conductance Y∞ from
+vout into the gate, and with the pass device they form a local loop that
+resonates near f0 = (Y∞·gmP/(CG·CO))^0.5/2π, 10 to 15 MHz at 0.2 to 1 mA. The
+zero damps it by f0/fz and every pole of the branch mirrors undamps it, so the
+loop gain peaked there and the phase fell through -180 degrees on the shelf
+(section 4.8). The 2/2 µm units of the branch B mirror put its pole near
+20 MHz. Loop bench at slow_cold, 1 mA:
+
+- Stage 2 source at 0.5 µm length and RCM at 65 kΩ gave 10.6 dB, but the
+  1 to 50 mA step grew to 126 and 145 mV at fast_hot (load_step bench).
+- Mirror gain K from 4 to 6 with CC at 0.67 pF gave 6.4 dB against 7.6 dB: the
+  larger Y∞ raised f0 and sharpened the peak.
+- Half the pass width (10 mm) gave 75 and 102 mV steps but 4.5 dB, for the same
+  reason, and was not kept.
+
+The branch mirrors now use 4/0.5 µm units (9.1 and then 9.5 dB), the stage 2
+sink mirror likewise (9.85 dB), and the two branches have separate zeros near
+0.85 MHz (branch A, RC 165 kΩ) and 4 MHz (branch B, RC 17 kΩ), as in the
+reference paper. The least gain margin over the corners is now 11.9 dB, and
+10.3 dB with ibias at 2.4 µA.
+
+4.10 Class-A gate drive
+-----------------------
+
+The stage 2 sink was a fixed 16 µA, so a rising load could pull the gate down
+with at most 16 µA plus what branch B gave, and the loop needed its full
+small-signal gain to meet the step. Widening the branch B output cascodes to
+let that branch deliver more current changed the fast_hot step by 1 mV. The
+first-stage load is now two resistors meeting at the PMOS gates, so the node
+n2 swings opposite to n1. A PMOS at n2 drives an NMOS mirror of gain 4 that
+sinks from the gate, and stage 2 idles at 8 µA in each device, both rising
+with the error. This saved 6 µA of quiescent current and brought the fast_hot
+undershoot from 126 to 86 mV at the same loop gain.
+
+4.11 Release step set by ramp tracking
+--------------------------------------
+
+On the 50 to 1 mA release the gate must follow the load for the whole 1 µs
+ramp, and the error needed to make that gate current is the current over the
+loop transconductance. With the class-AB stage 2 at 50 kΩ load resistance
+the release still reached 136 to 142 mV at fast_hot. A capacitor across the
+midpoints of the load resistors doubles the first-stage gain below its lag
+pole and leaves the gain near the resonance unchanged. The first choices
+failed on other rows (loop and load_step benches):
+
+- 50 and 100 kΩ with 2 pF to vdd at each midpoint gave 80 and 92 mV, but the
+  slow tail of the lag pulled vout 8 mV below its level after a 1 mV lobe at
+  slow_cold, a ring ratio of 6.5.
+- 50 and 75 kΩ gave no ring at 2 µA, but 2.5 with ibias at 2.4 µA, and the
+  phase margin at no load with 200 pF beside the on-chip capacitor fell to 37
+  to 48 degrees.
+
+Equal 50 kΩ halves with 1 pF between the midpoints (lag pole 1.6 MHz, zero
+3.2 MHz), together with the lower branch A zero of section 4.9, give 98.6 mV
+at fast_hot and 102.3 mV there at 1.55 V, no ring ratio above 0 on the 1 to 50 mA
+step, and at least 53.8 degrees with 200 pF.
 
 5 Tools
 =======

@@ -26,9 +26,8 @@ IGNORED = {"cparasitic"}  # the schematic's estimated wire loads: no layout
 
 # Matched groups: name -> (members, dummies at both ends). Names are instance names, case-insensitive.
 GROUPS = {
-    "tail": ("XMt1 XMt2", True), "pair": ("XM1 XM2", True), "ea_mirror": ("XM4a XM4b", True),
-    "sink": ("XMk1 XMk2 XMk3 XMk4 XMk5 XMk6 XMk7 XMk8", True),
-    "cas": ("XMs1 XMs2 XMs3 XMs4 XMs5 XMs6 XMs7 XMs8", True),
+    "tail": ("XMt1 XMt2", True), "pair": ("XM1 XM2", True), "ea_mirror": ("XM4a XM4b XM5", True),
+    "load": ("XRn1 XRn2 XRx1 XRx2", False), "sink": ("XMsn XMo1 XMo2 XMo3 XMo4", True),
     "a_diff": ("xmd xm7", True), "a_mirror": ("xma_in xma_o1 xma_o2 xma_o3 xma_o4", True), "rca": ("xrca", False),
     "cca": ("xcca", False), "b_diff": ("xmdp xm9", True), "b_mirror": ("xmb_in xmb_o1 xmb_o2 xmb_o3 xmb_o4", True),
     "b_cas": ("xmb_cas xmb_c1 xmb_c2 xmb_c3 xmb_c4", True), "rcb": ("xrcb", False), "ccb": ("xccb", False),
@@ -36,10 +35,10 @@ GROUPS = {
 # Bands from the bottom up; columns: error amplifier | branch A | branch B. nmos, pmos, res and cap are the
 # generic groups of the devices that no matched group names.
 GRID = [
-    [["res", "ea_mirror", "cap"], ["rca", "cca"], ["rcb", "ccb"]],
+    [["load", "ea_mirror", "cap"], ["rca", "cca"], ["rcb", "ccb"]],
     [["tail", "pair"], ["a_diff"], ["b_diff"]],
     [["pmos"], ["a_mirror"], ["b_mirror"]],
-    [["sink", "nmos"], ["cas"], ["b_cas"]],
+    [["sink", "nmos"], [], ["b_cas"]],
 ]
 L = dict(Activ=(1, 0), GatPoly=(5, 0), Cont=(6, 0), Metal1=(8, 0), Via1=(19, 0), Metal2=(10, 0), Via2=(29, 0),
          Metal3=(30, 0), Via3=(49, 0), Metal4=(50, 0), Via4=(66, 0), Metal5=(67, 0), TopVia1=(125, 0),
