@@ -290,11 +290,43 @@ step, and at least 53.8 degrees with 200 pF.
 5 Tools
 =======
 
-5.1 Strap resistance not modelled
----------------------------------
+5.1 Strap resistance outside the pass cell
+------------------------------------------
 
-The sign-off netlist check refuses the kit's Rparasitic element as an unknown
-subcircuit, so the estimated 0.5 Ω of pass-device strap resistance (25 mV at
-50 mA) is not in the schematic. The dropout figure of 48.7 mV excludes it; with
-it the estimate is about 74 mV against the 250 mV limit. No row fails because
-of this, so it has no pending entry.
+The sign-off netlist check refuses the kit's Rparasitic element inside a cell
+("the schematic of ldo_pass has no .subckt Rparasitic, which ldo_pass uses"),
+so the estimated 0.5 Ω of pass-device strap resistance cannot sit in ldo_pass.
+The dropout bench places it in series with the supply instead, which carries
+the same 50 mA, and the dropout at slow_cold is now 68.8 mV with the strap
+(dropout bench, extracted core) against 48.7 mV without it. The refusal stays
+open on the pending list.
+
+6 Layout
+========
+
+6.1 Wire loads counted as ideal elements
+----------------------------------------
+
+The estimated wire loads of the core were kit cparasitic elements in the
+netlist. LVS counts them as ideal elements and fails on them, so they left
+ldo_core once it was drawn, and the extraction now supplies the real loads.
+Wire loads stay in the cells that are not drawn.
+
+6.2 Extracted loads above the estimates
+---------------------------------------
+
+The first drawn core gave 2 to 4 times the estimated wire loads (n1 23.9 fF
+against 10 fF, 11 to 24 fF on the compensation nodes against 5 to 10 fF). On
+that core the gain margin at slow_cold and 1 mA fell to 5.1 dB (loop bench),
+which section 4.9 then mended. On the present core the extraction gives 33 fF
+on n1, 54 fF on the gate net, 24 fF on the sink mirror line and 17 to 25 fF on
+the compensation nodes, 578 fF of wiring in all (core sign-off run), and every
+loop row is met on it.
+
+6.3 Instance names clash when flattened
+---------------------------------------
+
+The layout script reads the core as one flat list of devices by instance name.
+The stage 2 sink diode of the amplifier and the bias diode of branch A were
+both named xmd, and the script stopped on the clash. The sink diode is now
+XMsn.
