@@ -28,9 +28,10 @@ xpass     vdd 0 gate vout en nbias                        ldo_pass
 xdivider  vout fbdiv 0                                    ldo_divider
 xcout     vout 0                                          ldo_cout
 
-* The 50 mA operating point at slow_cold converges only from a hint near the
-* heavy-load gate level; without it ngspice falls back to a transient.
-.nodeset v(vout)=1.2 v(fbdiv)=1.05 v(fbea)=1.05 v(gate)={vdd-0.95}
+* No nodeset: a hint at the heavy-load gate level made the slow_cold operating
+* point at 50 mA with ibias at 2.4 uA fail outright on the drawn core. Without
+* it a few slow_cold points converge through ngspice's transient fallback, and
+* the measurement rejects a record whose loop gain is below unity at 10 Hz.
 
 * injection: voltage in series, current into the amplifier side
 vinj    fbdiv  fbea   dc 0 ac 1

@@ -24,15 +24,18 @@ XM2      n1     fb     tail   vss   sg13_hv_nmos  w=20u   l=2u     ng=2   $ matc
 
 * stage 1 load
 * The load resistors meet at the PMOS gates, so n1 and n2 swing in opposite senses
-* and carry no current at balance. The capacitor across the midpoints doubles
-* the gain below 1.6 MHz for load ramps and leaves it at 50 kOhm near 10 MHz.
+* and carry no current at balance. The capacitor across the midpoints raises
+* the gain 2.2 times below 1.45 MHz for load ramps and leaves it at 45 kOhm near
+* 10 MHz, where the gain margin is set. A larger or slower lag lowers the offset
+* but leaves a slow tail that rings after the load release and overshoots at
+* start-up.
 XM4a     n2     cm     vdd    vdd   sg13_hv_pmos  w=4u    l=0.5u   ng=1   $ 2 uA, unit of XM3 and XM5
 XM4b     n1     cm     vdd    vdd   sg13_hv_pmos  w=4u    l=0.5u   ng=1   $ matched to XM4a
-XRn1     n1     x1     vss          rppd          w=0.5u  l=98u    b=0    $ 50 kOhm, sets the loop gain near the gain margin
-XRn2     n2     x2     vss          rppd          w=0.5u  l=98u    b=0    $ matched to XRn1
-XRx1     x1     cm     vss          rppd          w=0.5u  l=98u    b=0    $ 50 kOhm, bypassed above the lag zero
-XRx2     x2     cm     vss          rppd          w=0.5u  l=98u    b=0    $ matched to XRx1
-XClag    x1     x2                  cap_cmim      w=25.8u  l=25.8u         $ 1 pF, lag pole 1.6 MHz and zero 3.2 MHz
+XRn1     n1     x1     vss          rppd          w=0.5u  l=88.2u  b=0    $ 45 kOhm, sets the loop gain near the gain margin
+XRn2     n2     x2     vss          rppd          w=0.5u  l=88.2u  b=0    $ matched to XRn1
+XRx1     x1     cm     vss          rppd          w=0.5u  l=107.8u b=0    $ 55 kOhm, bypassed above the lag zero
+XRx2     x2     cm     vss          rppd          w=0.5u  l=107.8u b=0    $ matched to XRx1
+XClag    x1     x2                  cap_cmim      w=25.8u  l=25.8u         $ 1 pF, lag pole 1.45 MHz and zero 3.2 MHz
 
 * stage 2 pull-up
 XM3      gate   n1     vdd    vdd   sg13_hv_pmos  w=16u   l=0.5u   ng=4   $ 8 uA, 4x XM4b, 25 fF at n1
@@ -65,14 +68,16 @@ xcca      ga      vout                 cap_cmim      w=25.8u  l=25.8u        $ C
 xm7       ma      ga      vss     vss  sg13_hv_nmos  w=36u    l=1.5u   ng=4  $ M7, weak inversion, gm near 47 uS at 2 uA
 * M7's drain sits about 0.45 V above the diode's; the 1.5 um length keeps the current error near 2 %.
 
-* branch A mirror, gain 4
+* branch A mirror, gain 5
 * At 1.5 um length this mirror's pole near 17 MHz cost up to 20 degrees of margin at slow_cold.
-* The 0.5 um devices put it near 90 MHz.
+* The 0.5 um devices put it near 90 MHz. A fifth unit in each branch gives the gate
+* 25 % more current on a load ramp for the same error; the gain margin moved by 0.15 dB.
 xma_in    ma      ma      vdd     vdd  sg13_hv_pmos  w=4u     l=0.5u   ng=1  $ mirror diode, small so its pole sits far above the crossover
 xma_o1    gate    ma      vdd     vdd  sg13_hv_pmos  w=4u     l=0.5u   ng=1  $ output unit, VSD,sat 0.12 to 0.16 V
 xma_o2    gate    ma      vdd     vdd  sg13_hv_pmos  w=4u     l=0.5u   ng=1  $ output unit
 xma_o3    gate    ma      vdd     vdd  sg13_hv_pmos  w=4u     l=0.5u   ng=1  $ output unit
 xma_o4    gate    ma      vdd     vdd  sg13_hv_pmos  w=4u     l=0.5u   ng=1  $ output unit
+xma_o5    gate    ma      vdd     vdd  sg13_hv_pmos  w=4u     l=0.5u   ng=1  $ output unit
 * The outputs are not cascoded, because the pass gate sits only 0.33 V below vdd at fast_hot and no load.
 
 * branch B bias sink
@@ -85,17 +90,19 @@ xrcb      db      gb      vss          rppd          w=1u     l=65u          $ R
 xccb      gb      vout                 cap_cmim      w=25.8u  l=25.8u        $ CC = 1 pF, bottom plate on low-impedance vout
 xm9       mb      gb      vdd     vdd  sg13_hv_pmos  w=32u    l=0.6u   ng=4  $ M9, short for gm near 40 uS with little Cgs
 
-* branch B mirror, gain 4
+* branch B mirror, gain 5, matched to branch A so their idle currents cancel at the gate
 xmb_cas   mb      ncas    mb_src  vss  sg13_hv_nmos  w=4u     l=2u     ng=1  $ input cascode, copies the output drain level
 xmb_in    mb_src  mb      vss     vss  sg13_hv_nmos  w=4u     l=0.5u   ng=1  $ short, 2/2 um units put this pole near 20 MHz
 xmb_o1    b_out   mb      vss     vss  sg13_hv_nmos  w=4u     l=0.5u   ng=1  $ output unit
 xmb_o2    b_out   mb      vss     vss  sg13_hv_nmos  w=4u     l=0.5u   ng=1  $ output unit
 xmb_o3    b_out   mb      vss     vss  sg13_hv_nmos  w=4u     l=0.5u   ng=1  $ output unit
 xmb_o4    b_out   mb      vss     vss  sg13_hv_nmos  w=4u     l=0.5u   ng=1  $ output unit
+xmb_o5    b_out   mb      vss     vss  sg13_hv_nmos  w=4u     l=0.5u   ng=1  $ output unit
 xmb_c1    gate    ncas    b_out   vss  sg13_hv_nmos  w=4u     l=2u     ng=1  $ output cascode, keeps RG high
 xmb_c2    gate    ncas    b_out   vss  sg13_hv_nmos  w=4u     l=2u     ng=1  $ output cascode
 xmb_c3    gate    ncas    b_out   vss  sg13_hv_nmos  w=4u     l=2u     ng=1  $ output cascode
 xmb_c4    gate    ncas    b_out   vss  sg13_hv_nmos  w=4u     l=2u     ng=1  $ output cascode
+xmb_c5    gate    ncas    b_out   vss  sg13_hv_nmos  w=4u     l=2u     ng=1  $ output cascode
 
 
 .ends ldo_comp

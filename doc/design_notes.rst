@@ -5,7 +5,9 @@ bidwell-regulator design notes
 Each design failure met on the way is kept below with its cause and fix.
 Block figures come from scratch benches of the block alone with ideal bias,
 and regulator figures from ``signoff sim`` runs of the named bench, both on
-the schematic netlists.
+the schematic netlists unless a note names the extracted core. The sign-off
+run is ``signoff run signoff/ldo.toml`` of 2026-12-24, with the core
+extracted from its layout.
 
 1 Bias
 ======
@@ -76,12 +78,23 @@ of the ±24 mV window; it stays open for the polished amplifier.
 2.3 Random offset above its budget
 ----------------------------------
 
-A 40-sample Monte Carlo of amplifier and bias block gave 4.1 mV sigma at fb,
-13.9 mV 3-sigma at vout, against 9 mV budgeted. A third of it comes from the
-bias chain, whose tail and sink currents reach the amplifier through different
-mirrors. The 8-sample output_accuracy row is met with 0.73 % worst, and the
-larger units or a tail drawn from nbias are left for the polished block. The
-row now reads 0.55 % worst.
+A 100-sample Monte Carlo of the drawn core at tt (core_offset bench, extracted
+core) gives 6.02 mV sigma at fb, or 21 mV 3-sigma at vout, against 9 mV
+budgeted; before the branch mirrors went to gain 5 it was 4.96 mV. The first
+stage sees only its two 100 kΩ load halves at balance, so the 4/0.5 µm PMOS
+units of its load, the stage 2 and branch mirrors and the bias chain all add
+to it. A 1 µA current into the pass gate moves fb by 2.8 mV (scratch run of
+the core_offset deck at tt), so the idle currents of the two branch mirrors,
+five times the bias units each, have to cancel closely. The 8-sample
+core_input_offset and output_accuracy rows are met.
+
+Larger load units (XM4a and XM4b at 16/2 µm) brought the sigma to 3.51 mV, but
+their drain capacitance on n1 and n2 cut the gain margin at slow_cold and 1 mA
+from 11.7 to 8.8 dB and the phase margin at no load with 200 pF beside the
+on-chip capacitor to 41.7 degrees (loop bench, extracted core). At 8/1 µm they
+gave 4.6 mV and cost 1.7 dB of gain margin (schematic). A larger outer load
+half was tried as well (section 4.13). None was kept, and the offset stays
+open for the polished amplifier.
 
 3 Compensation
 ==============
@@ -107,7 +120,9 @@ The plan expected about 40 µA from branch A on a 1 µs load release. The
 differentiator passes only CC·dV/dt, so ga moves by about τ·dV/dt (7 mV for
 100 mV/µs), and branch A adds under 1 µA over its 6 µA idle on a 1 µs ramp.
 The load step is carried by the small-signal loop instead (section 4.1); no
-fix in the cell.
+fix in the cell. On the present core, with a branch mirror gain of 5 and the
+lower branch A zero, it adds up to 10 µA over its 11 µA idle on the release at
+fast_hot (load_step deck with a probe in the branch A output, schematic).
 
 3.4 Branch A mirror pole
 ------------------------
@@ -287,6 +302,83 @@ Equal 50 kΩ halves with 1 pF between the midpoints (lag pole 1.6 MHz, zero
 at fast_hot and 102.3 mV there at 1.55 V, no ring ratio above 0 on the 1 to 50 mA
 step, and at least 53.8 degrees with 200 pF.
 
+4.12 Release step with the bias current 20 % low
+------------------------------------------------
+
+With ibias at 1.6 µA the 50 to 1 mA release reached 121.9 mV at fast_hot
+(load_step bench, extracted core), against 120 mV. The peak falls at the end
+of the ramp, where the pass device enters weak inversion and the gate must
+move fastest for the last milliamperes. Three attempts, each scored by that
+release (load_step bench at fast_hot, 1.6 µA) and by the gain margin at
+slow_cold, 1 mA, with ibias at 2.4 µA (loop bench), both on the schematic:
+
+- Stage 2 at five units (XM3 20/0.5 µm in five fingers, sink mirror gain 5)
+  gave 107.1 mV, but the gain margin fell from 10.85 to 8.77 dB. With the
+  load halves at 40 kΩ, which restores the loop gain, the release went back
+  to 121.5 mV: the release is set by the loop gain while the gate tracks the
+  ramp, not by how far stage 2 can slew.
+- A fifth unit in the branch A mirror alone gave 114.8 mV at 10.71 dB, but
+  its 2 µA more idle current into the gate moved vout by -9.2 mV.
+- A fifth unit in both branch mirrors, so their idle currents cancel at the
+  gate, gave 114.1 mV at 10.72 dB with vout unchanged, and the phase margin
+  at no load with 200 pF beside the on-chip capacitor rose from 55 to 71
+  degrees. On the extracted core the gain margin was 10.05 dB. Six units gave
+  107.7 mV but 10.45 dB on the schematic, which the extraction would take
+  under 10 dB.
+
+The branch mirrors now have gain 5, and the first-stage load halves are split
+45 and 55 kΩ instead of 50 and 50 kΩ, so the gain near the gain margin falls
+by 0.9 dB while the gain along the ramp stays. On the extracted core that
+gives 115.5 mV at fast_hot with 1.6 µA and a least gain margin of 10.97 dB
+with 2.4 µA (sign-off run). A crossing run outside CI, fast_hot at 1.55 V
+with 1.6 µA, gives 120.4 mV; it is on the pending list.
+
+4.13 Larger lag for the release and the offset
+----------------------------------------------
+
+Gain 6 in both branch mirrors with 40 and 60 kΩ halves gave 109.7 mV on that
+release and 12.43 dB on the schematic, but a larger random offset (section
+2.3). A larger outer half raises the first-stage gain at low frequency, which
+divides the current errors of stage 2 and the branches, and helps along the
+ramp without touching the gain margin. Each was run with gain 6 and 40 kΩ
+inner halves:
+
+- 250 kΩ outer halves with 1 pF brought the offset sigma from 6.1 to
+  4.0 mV (100-sample core_offset run, schematic, tt) and the steps to 70.6
+  and 66.1 mV, but the lag's slow tail left a 14 mV dip after the 33 to 50 mV
+  release peak, and a small wiggle of the gate resonance ahead of it made the
+  ring ratio 20 at tt and up to 6.4 with mismatch at slow_cold (sign-off run,
+  extracted core).
+- 150 kΩ outer halves with 1 pF gave a sigma of 4.5 mV and still five ring
+  ratios above 1/3 among 44 load_step records at tt and slow_cold
+  (schematic).
+- 250 kΩ with 2 pF, so the lag ends at 0.16 MHz, cleared every ring ratio,
+  but the start-up overshoot rose to 6.5 to 7.2 % (startup and startup_ramp
+  benches, extracted core), against 5 %.
+
+The lag stays at 55 kΩ and 1 pF. A lower offset needs a first stage whose
+gain does not come from a slow lag, and is left open with the offset itself.
+
+4.14 Steps from zero load
+-------------------------
+
+The 0 to 50 mA step and back with 1 µs edges must stay within 120 mV (stretch
+rows). At zero load the pass device carries only the bleeder's 100 µA in weak
+inversion, so the charge it lacks grows as the square of time, and 100 pF
+holds 120 mV only if the gate starts to move within about 20 ns. Three
+changes were scored by the step at fast_hot (load_step bench):
+
+- The class-AB stage 2 of section 4.10 brought it from the 218 mV of the
+  review (schematic) to 170 mV (extracted core).
+- Branch mirrors of gain 5 (section 4.12) brought it to 157.7 mV down and
+  163.0 mV up (sign-off run, extracted core).
+- Gain 6 with 250 kΩ outer load halves and 2 pF (section 4.13) gave 145.6
+  and 138.8 mV (schematic), but overshot at start-up.
+
+Each gives the gate more current only in proportion to an error that the loop
+has already built up. The rows stay open until a path that acts on the pass
+gate within tens of nanoseconds is added, and the datasheet says so.
+
 5 Tools
 =======
 
@@ -300,6 +392,17 @@ The dropout bench places it in series with the supply instead, which carries
 the same 50 mA, and the dropout at slow_cold is now 68.8 mV with the strap
 (dropout bench, extracted core) against 48.7 mV without it. The refusal stays
 open on the pending list.
+
+5.2 Operating point of the loop bench
+-------------------------------------
+
+The loop bench gave the slow_cold operating point at 50 mA a hint at the
+heavy-load gate level. On the present core, with ibias at 2.4 µA, that point
+failed outright, gmin and source stepping and ngspice's transient fallback
+alike, while hints 50 mV either side converged. Without the hint every one of
+the 89 records of the sign-off run converges, five of them through the
+transient fallback, and the loop measurement rejects a record whose loop gain
+is below unity at 10 Hz, so a wrong state cannot pass as a margin.
 
 6 Layout
 ========
@@ -319,8 +422,8 @@ The first drawn core gave 2 to 4 times the estimated wire loads (n1 23.9 fF
 against 10 fF, 11 to 24 fF on the compensation nodes against 5 to 10 fF). On
 that core the gain margin at slow_cold and 1 mA fell to 5.1 dB (loop bench),
 which section 4.9 then mended. On the present core the extraction gives 33 fF
-on n1, 54 fF on the gate net, 24 fF on the sink mirror line and 17 to 25 fF on
-the compensation nodes, 578 fF of wiring in all (core sign-off run), and every
+on n1, 57 fF on the gate net, 24 fF on the sink mirror line and 20 to 32 fF on
+the compensation nodes, 589 fF of wiring in all (core sign-off run), and every
 loop row is met on it.
 
 6.3 Instance names clash when flattened

@@ -53,7 +53,7 @@ def loop_gain():
     bottom.set_ylim(-270, 0)
     bottom.set_xlim(10, 1e9)
     top.legend(fontsize=7, ncol=3)
-    top.set_title("Return ratio at fb, schematic, loop bench")
+    top.set_title("Return ratio at fb, extracted core, loop bench")
     for axis in (top, bottom):
         axis.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
@@ -83,7 +83,7 @@ def load_step():
         axis.axhspan(1.08, 1.32, color="grey", alpha=0.08)
         axis.grid(True, alpha=0.3)
     rise.legend(fontsize=7)
-    figure.suptitle("Load step, schematic, load_step bench", fontsize=10)
+    figure.suptitle("Load step, extracted core, load_step bench", fontsize=10)
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc", "load_step.png"), dpi=90)
 

@@ -28,9 +28,9 @@ IGNORED = {"cparasitic"}  # the schematic's estimated wire loads: no layout
 GROUPS = {
     "tail": ("XMt1 XMt2", True), "pair": ("XM1 XM2", True), "ea_mirror": ("XM4a XM4b XM5", True),
     "load": ("XRn1 XRn2 XRx1 XRx2", False), "sink": ("XMsn XMo1 XMo2 XMo3 XMo4", True),
-    "a_diff": ("xmd xm7", True), "a_mirror": ("xma_in xma_o1 xma_o2 xma_o3 xma_o4", True), "rca": ("xrca", False),
-    "cca": ("xcca", False), "b_diff": ("xmdp xm9", True), "b_mirror": ("xmb_in xmb_o1 xmb_o2 xmb_o3 xmb_o4", True),
-    "b_cas": ("xmb_cas xmb_c1 xmb_c2 xmb_c3 xmb_c4", True), "rcb": ("xrcb", False), "ccb": ("xccb", False),
+    "a_diff": ("xmd xm7", True), "a_mirror": ("xma_in xma_o1 xma_o2 xma_o3 xma_o4 xma_o5", True), "rca": ("xrca", False),
+    "cca": ("xcca", False), "b_diff": ("xmdp xm9", True), "b_mirror": ("xmb_in xmb_o1 xmb_o2 xmb_o3 xmb_o4 xmb_o5", True),
+    "b_cas": ("xmb_cas xmb_c1 xmb_c2 xmb_c3 xmb_c4 xmb_c5", True), "rcb": ("xrcb", False), "ccb": ("xccb", False),
 }
 # Bands from the bottom up; columns: error amplifier | branch A | branch B. nmos, pmos, res and cap are the
 # generic groups of the devices that no matched group names.
