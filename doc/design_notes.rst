@@ -92,7 +92,12 @@ Larger load units (XM4a and XM4b at 16/2 µm) brought the sigma to 3.51 mV, but
 their drain capacitance on n1 and n2 cut the gain margin at slow_cold and 1 mA
 from 11.7 to 8.8 dB and the phase margin at no load with 200 pF beside the
 on-chip capacitor to 41.7 degrees (loop bench, extracted core). At 8/1 µm they
-gave 4.6 mV and cost 1.7 dB of gain margin (schematic). A larger outer load
+gave 4.6 mV and cost 1.7 dB of gain margin (schematic), because their longer
+channel raised the stage 2 current by 40 %. On the present core, load units of
+8/1 and 16/2 µm with XM3 and XM5 narrowed to keep that current gave 5.1 mV
+against 5.6 mV (100-sample core_offset runs, schematic, tt), so the stage 2
+and branch mirrors now set most of it, and the narrower XM3 raised the release
+with ibias at 1.6 µA to 120.0 mV at fast_hot (load_step bench, schematic). A larger outer load
 half was tried as well (section 4.13). None was kept, and the offset stays
 open for the polished amplifier.
 

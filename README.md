@@ -113,7 +113,7 @@ The rows of section 2 hold over the conditions below. Each range is covered by r
 
 A release from 50 to 1 mA with ibias at 1.6 µA and fast_hot transistors at 1.55 V together reaches 120.4 mV in a crossing run outside CI, just over the 120 mV window. Steps from 0 mA to 50 mA and back reach up to 163 mV at fast_hot (section 2), so loads that fall to zero should not step by more than a few milliamperes in 1 µs.
 
-The enable pin must rise only once vdd has reached 1.5 V. There is no internal supply-good qualification of en. With en rising as vdd crosses 1.5 V during a 100 µs supply ramp, the output settles in 3.20 µs with 0.068 % overshoot at worst. With en tied high through the same ramp it overshoots by up to 4.13 % (fast_hot), and by more for faster ramps.
+The enable pin must rise only once vdd has reached 1.5 V. There is no internal supply-good qualification of en. With en rising as vdd crosses 1.5 V during a 100 µs supply ramp, the output settles in 3.20 µs with 0.068 % overshoot at worst. With en tied high through the same ramp it overshoots by up to 4.13 % (fast_hot). Faster supply ramps with en tied high were not simulated on this core.
 
 ## 5 Blocks
 
@@ -154,7 +154,7 @@ The reference paper describes the technique in a 0.18 µm low-voltage process. T
 
 `signoff` is a tool this project needs. It is installed on the project's machines and is not part of this repository. Only a last line of `SIGNOFF PASS` from it is signed off. `SIGNOFF OPEN` means that everything that fails is on the pending list, and the regulator's configuration ends there until the model is built.
 
-Two commands do all the set-up on a fresh machine. The first runs the whole regulator at the typical corner, bench by bench, and prints its figures. The second is the test command. It runs the measurement and rule-script tests, draws the core, checks the own layout rules on it, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` (the core, then the regulator with the core extracted). On the 8-core CI machine it takes CI_TIME.
+Two commands do all the set-up on a fresh machine. The first runs the whole regulator at the typical corner, bench by bench, and prints its figures. The second is the test command. It runs the measurement and rule-script tests, draws the core, checks the own layout rules on it, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` (the regulator with the core extracted, then the core alone). On the 8-core CI machine a run of `.ci/run` from a clean clone took 4 min 2 s on 2026-12-24.
 
 ```
 make typical
