@@ -370,7 +370,7 @@ gain does not come from a slow lag, and is left open with the offset itself.
 The 0 to 50 mA step and back with 1 µs edges must stay within 120 mV (stretch
 rows). At zero load the pass device carries only the bleeder's 100 µA in weak
 inversion, so the charge it lacks grows as the square of time, and 100 pF
-holds 120 mV only if the gate starts to move within about 20 ns. Three
+holds 120 mV only if the gate starts to move within about 20 ns. These
 changes were scored by the step at fast_hot (load_step bench):
 
 - The class-AB stage 2 of section 4.10 brought it from the 218 mV of the
@@ -381,8 +381,21 @@ changes were scored by the step at fast_hot (load_step bench):
   and 138.8 mV (schematic), but overshot at start-up.
 
 Each gives the gate more current only in proportion to an error that the loop
-has already built up. The rows stay open until a path that acts on the pass
-gate within tens of nanoseconds is added, and the datasheet says so.
+has already built up. A fourth change added such a path, off at rest. In each
+direction a sensor transistor's gate follows vout through 1 pF and rests at a
+diode level through 330 kΩ, a threshold source takes a quarter more than the
+sensor's rest current, and the excess of a fast vout step, mirrored 10 times
+(falling vout) or 12 times (rising vout), drives the pass gate. On the
+schematic it gave 99.8 and 110.4 mV at fast_hot and 107.1 and 117.2 mV with
+mismatch (load_step bench). On the extracted core it gave 126.5 mV down at
+fast_hot, 129.2 mV at 1.55 V and up to 131.7 mV with mismatch. The dip after
+the 1 mA release then crossed its settled level in three slow_cold mismatch
+samples (ring ratio up to 0.88). The quiescent current rose to 55.7 µA,
+start-up settling to 8.6 µs, and the core to 34,813 µm², mostly the hold
+resistors and capacitors, whose 1150 fF of wiring slowed the path (sign-off
+run). It was not kept. The rows stay open until a path acts on the pass gate
+within tens of nanoseconds on the drawn core as well, and the datasheet says
+so.
 
 5 Tools
 =======

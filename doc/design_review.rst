@@ -136,8 +136,9 @@ unless a row names another run.
        up to 218 mV and lifts it by up to 180 mV at fast_hot.
      - high
      - The class-AB stage 2 and the gain-5 branch mirrors give the gate
-       large-signal current in both directions without standing current. No
-       fast path to the pass gate exists yet.
+       large-signal current in both directions without standing current. A
+       boost path that is off at rest was tried and not kept (design notes,
+       section 4.14).
      - load_step bench with its low level at 0 mA, every corner, fast_hot
        with 1.55 V and 8 samples at fast_hot (stretch rows)
      - missed, listed as stretch_zero_load_steps: 157.7 mV under and 163.0 mV
@@ -186,12 +187,13 @@ unless a row names another run.
      - The bias legs keep their PMOS units 0.21 to 0.23 V below vdd and every
        device of ldo_bias and ldo_ea in saturation at slow_cold and 1.55 V.
      - psrr bench at 1 kHz, every corner (psrr_low_frequency); a scratch
-       operating-point run of the dc deck at slow_cold, 1.55 V and 1 mA on
-       the schematics, comparing each device's drain-source voltage with the
-       model's saturation voltage
-     - met: 66.1 dB (fast_hot) to 71.7 dB at 1 kHz; every conducting device
-       of ldo_bias and ldo_ea saturated, least by 45 mV (the bias cascode
-       XMnc1); the enable inverter and off switches carry no current
+       operating-point run of the dc deck at slow_cold, 1.55 V and 1 mA with
+       the extracted core, comparing each device's drain-source voltage with
+       the model's saturation voltage
+     - met: 66.1 dB (fast_hot) to 71.7 dB at 1 kHz; each of the 73
+       conducting devices of ldo_bias and ldo_core saturated, least by 45 mV
+       (the bias cascode XMnc1) and by 73 mV in the core; dummies, the enable
+       inverter and the off switches carry no current
    * - C2
      - No planned run judges accuracy or phase margin on the extracted
        core, and leaf-cell LVS would not see a swapped wire between the two
