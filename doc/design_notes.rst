@@ -422,6 +422,15 @@ the 89 records of the sign-off run converges, five of them through the
 transient fallback, and the loop measurement rejects a record whose loop gain
 is below unity at 10 Hz, so a wrong state cannot pass as a margin.
 
+5.3 Parallel layout builds
+--------------------------
+
+A clean-clone run of the test command once failed in the core's fault
+check, because signoff builds the layout for both faults at once and the
+kit's PCell library writes its preprocessed modules under fixed names in the
+temp folder and deletes them after use. The second build found its file
+gone. The layout script now gives the library a temp folder of its own.
+
 6 Layout
 ========
 
@@ -451,3 +460,13 @@ The layout script reads the core as one flat list of devices by instance name.
 The stage 2 sink diode of the amplifier and the bias diode of branch A were
 both named xmd, and the script stopped on the clash. The sink diode is now
 XMsn.
+
+6.4 Layout that changed between runs
+------------------------------------
+
+The core came out 91.0 or 91.9 µm tall from one run of the layout script to
+the next, with the same netlist. The Metal4 spines were placed in an order
+that fell back on Python's string hashing where two nets used as many
+channels, and that hashing changes with every run. Ties are now broken by net
+name, and six runs with different hash seeds gave the same layout (KLayout's
+layout comparison).

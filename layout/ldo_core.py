@@ -8,15 +8,24 @@
 # even number of straight bars in series, which LVS merges back. Metal lines
 # stay under the wide-line widths except the kit's taps and MIM plates.
 
+import atexit
 import math
 import os
 import re
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [KIT, KIT + "/pycell4klayout-api/source/python"]
 import klayout.db as db  # noqa: E402
+
+# The kit's PCell library writes its preprocessed modules under fixed names in
+# the temp folder and deletes them, so two builds at once break each other.
+# Each run gets a temp folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="ldo_core_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
 
 NETLIST = Path(__file__).resolve().parent.parent / "cells" / "ldo_core.spice"
@@ -349,7 +358,7 @@ def main():
 
     # Metal4 spines join a net's tracks in several channels, each near the middle of its stubs, clear of the others
     spine, spans = {}, []
-    for net in sorted({n for s in stubs for n in s}, key=lambda n: -sum(n in s for s in stubs)):
+    for net in sorted({n for s in stubs for n in s}, key=lambda n: (-sum(n in s for s in stubs), n)):  # by name on ties, so every run draws alike
         used = [b for b, s in enumerate(stubs) if net in s]
         if len(used) < 2:
             continue
