@@ -154,7 +154,7 @@ The reference paper describes the technique in a 0.18 µm low-voltage process. T
 
 `signoff` is a tool this project needs. It is installed on the project's machines and is not part of this repository. Only a last line of `SIGNOFF PASS` from it is signed off. `SIGNOFF OPEN` means that everything that fails is on the pending list, and the regulator's configuration ends there until the model is built.
 
-Two commands do all the set-up on a fresh machine. The first runs the whole regulator at the typical corner, bench by bench, and prints its figures. The second is the test command. It runs the measurement and rule-script tests, draws the core, checks the own layout rules on it, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` (the regulator with the core extracted, then the core alone). On the 8-core CI machine a run of `.ci/run` from a clean clone took 4 min 2 s on 2026-12-24.
+Two commands do all the set-up on a fresh machine. The first runs the whole regulator at the typical corner, bench by bench, and prints its figures. The second is the test command. It runs the measurement and rule-script tests, draws the core, checks the own layout rules on it, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` (the regulator with the core extracted, then the core alone). On the 8-core CI machine a run of `.ci/run` from a clean clone took 4 min 35 s on 2026-12-24.
 
 ```
 make typical
