@@ -97,9 +97,9 @@ channel raised the stage 2 current by 40 %. On the present core, load units of
 8/1 and 16/2 µm with XM3 and XM5 narrowed to keep that current gave 5.1 mV
 against 5.6 mV (100-sample core_offset runs, schematic, tt), so the stage 2
 and branch mirrors now set most of it, and the narrower XM3 raised the release
-with ibias at 1.6 µA to 120.0 mV at fast_hot (load_step bench, schematic). A larger outer load
-half was tried as well (section 4.13). None was kept, and the offset stays
-open for the polished amplifier.
+with ibias at 1.6 µA to 120.0 mV at fast_hot (load_step bench, schematic). A
+larger outer load half was tried as well (section 4.13). None was kept, and
+the offset stays open for the polished amplifier.
 
 3 Compensation
 ==============
@@ -417,10 +417,11 @@ open on the pending list.
 The loop bench gave the slow_cold operating point at 50 mA a hint at the
 heavy-load gate level. On the present core, with ibias at 2.4 µA, that point
 failed outright, gmin and source stepping and ngspice's transient fallback
-alike, while hints 50 mV either side converged. Without the hint every one of
-the 89 records of the sign-off run converges, five of them through the
-transient fallback, and the loop measurement rejects a record whose loop gain
-is below unity at 10 Hz, so a wrong state cannot pass as a margin.
+alike, while hints 50 mV either side converged. Without the hint each of the
+89 loop decks of the sign-off run converged when rerun outside it, five of
+them through the transient fallback, and the loop measurement rejects a record
+whose loop gain is below unity at 10 Hz, so a wrong state cannot pass as a
+margin.
 
 5.3 Parallel layout builds
 --------------------------

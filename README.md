@@ -46,7 +46,7 @@ The figures below come from one sign-off run, `signoff run signoff/ldo.toml` on 
 | Quiescent current at 50 mA, 1.8 V | ≤ 60 µA | 49.0 µA | iq, tt | extracted core |
 | Model noise agreement at 10 kHz | ≤ 2 dB | not measured | model bench not built | model |
 
-The project adds rows of its own, judged in the same run. They cover the bleeder's turn-off between 0 and 1 mA, the gain margin and the ring after each load edge, steps from zero load, the bias current and load capacitance ranges of section 6, the enable sequence and the worst crossing of the ranges found outside the corners.
+The project adds rows of its own, judged in the same run. They cover the bleeder's turn-off between 0 and 1 mA, the gain margin and the ring after each load edge, steps from zero load, the bias current and load capacitance ranges of section 4, the enable sequence and the worst crossing of the ranges found outside the corners.
 
 | Row | Limit | Worst figure | Bench, corner | Source |
 |---|---|---|---|---|
@@ -75,7 +75,7 @@ The project adds rows of its own, judged in the same run. They cover the bleeder
 | Overshoot with en rising at vdd = 1.5 V | ≤ 5 % | 0.068 % | startup_ramp, fast_hot | extracted core |
 | Overshoot with en tied high through the ramp (stretch) | ≤ 5 % | 4.13 % | startup_ramp, fast_hot | extracted core |
 
-The drawn core has a sign-off of its own, `signoff run signoff/ldo_core.toml` on 2026-12-24, which ends in SIGNOFF PASS. DRC gives zero errors and LVS matches. The extraction adds 589 fF of wiring. The input offset at fb over 8 mismatch samples at each corner is at most 7.07 mV against 10.5 mV, a limit taken from the output accuracy row as given in the row's own description. A circuit fault (a load resistor of the first stage returned to vdd) and a layout fault (MIM plates swapped) are both caught.
+The drawn core has a sign-off of its own, `signoff run signoff/ldo_core.toml` on 2026-12-24, which ends in SIGNOFF PASS. DRC gives zero errors and LVS matches. The extraction adds 589 fF of wiring. The input offset at fb over 8 mismatch samples at each corner is at most 7.07 mV against 10.5 mV, half of the 2 % output window referred to fb, as the row's description derives it. A circuit fault (a load resistor of the first stage returned to vdd) and a layout fault (MIM plates swapped) are both caught.
 
 Crossings of the ranges were run once, outside CI, by rerunning the sign-off decks of the dc, dropout, loop, load_step, startup, startup_ramp, changeover, psrr and iq benches at slow_cold with 1.95 V, fast_hot with 1.55 V, ss transistors with bcs passives and ff transistors with wcs passives. Every row held there except the release with ibias at 1.6 µA and fast_hot transistors at 1.55 V together, which reached 120.4 mV (extracted core). A 100-sample Monte Carlo of the core at tt (core_offset bench, extracted core) gives 6.02 mV sigma of input offset, against 2.6 mV planned. Both are on the pending list.
 
@@ -111,9 +111,9 @@ The rows of section 2 hold over the conditions below. Each range is covered by r
 | Load capacitance beside the on-chip 100 pF | 0 to 200 pF | phase margin at 0, 1 and 50 mA |
 | Load | 0 to 50 mA, steps of 1 µs from 1 mA | every row |
 
-A release from 50 to 1 mA with ibias at 1.6 µA and fast_hot transistors at 1.55 V together reaches 120.4 mV in a crossing run outside CI, just over the 120 mV window. Steps from 0 mA to 50 mA and back reach up to 163 mV at fast_hot (section 2), so loads that fall to zero should not step by more than a few milliamperes in 1 µs.
+A release from 50 to 1 mA with ibias at 1.6 µA and fast_hot transistors at 1.55 V together reaches 120.4 mV in a crossing run outside CI (extracted core), just over the 120 mV window. Steps from 0 mA to 50 mA and back reach up to 163 mV at fast_hot (section 2), so loads that fall to zero should not step by more than a few milliamperes in 1 µs.
 
-The enable pin must rise only once vdd has reached 1.5 V. There is no internal supply-good qualification of en. With en rising as vdd crosses 1.5 V during a 100 µs supply ramp, the output settles in 3.20 µs with 0.068 % overshoot at worst. With en tied high through the same ramp it overshoots by up to 4.13 % (fast_hot). Faster supply ramps with en tied high were not simulated on this core.
+The enable pin must rise only once vdd has reached 1.5 V. There is no internal supply-good qualification of en. With en rising as vdd crosses 1.5 V during a 100 µs supply ramp, the output settles in 3.20 µs with 0.068 % overshoot at worst. With en tied high through the same ramp it overshoots by up to 4.13 % (fast_hot). Both come from the startup_ramp bench in the sign-off run, with the extracted core. Faster supply ramps with en tied high were not simulated on this core.
 
 ## 5 Blocks
 
@@ -128,7 +128,7 @@ Each leaf cell is one SPICE subcircuit under `cells/`, with the reason for each 
 | ldo_divider | eight 32 kΩ rhigh units, β = 7/8 | 4.7 µA |
 | ldo_cout | twenty 5 pF cap_cmim units | none |
 
-The bleeder sinks 99 to 108 µA from vout at zero load over the corners, so the pass device always carries enough current for a useful output pole. It fades linearly as the replica current rises and is off from 0.88 to 0.94 mA of load. These two figures come from the dc bench at each corner without mismatch, rerun outside sign-off with a probe in series with the bleeder. Its current falls by at most 0.190 of each rise in pass current over the corners and eight mismatch samples (bleeder_slope row). The slope is kept under 0.2, because gate, replica and bleeder form a second signal path beside the pass device, and a steep turn-off would add a lagging path near the crossover.
+The bleeder sinks 99 to 108 µA from vout at zero load over the corners, so the pass device always carries enough current for a useful output pole. It fades linearly as the replica current rises and falls under 1 µA between 0.9 and 1.0 mA of load. These two figures come from the dc bench at each corner without mismatch and with the extracted core, rerun outside sign-off with the bleeder's drain current saved over the 0.1 mA steps of the sweep. Its current falls by at most 0.190 of each rise in pass current over the corners and eight mismatch samples (bleeder_slope row). The slope is kept under 0.2, because gate, replica and bleeder form a second signal path beside the pass device, and a steep turn-off would add a lagging path near the crossover.
 
 The kit's MOS subcircuits compute junction areas and perimeters from w and ng. The core's wire loads come from its extraction. The cells that are not drawn carry estimated wire loads as the kit's cparasitic, on the bias lines, fb and the pass gate. The strap resistance of the pass device (about 0.5 Ω, 25 mV at 50 mA) cannot sit in ldo_pass, because the sign-off netlist check refuses the kit's Rparasitic element inside a cell. The dropout bench places it in series with the supply instead, which carries the same 50 mA, so the dropout figure includes it.
 
