@@ -110,6 +110,50 @@ def loop_figures(freq, t):
 
 
 # ------------------------------------------------------------------------------
+# Supply rejection
+# ------------------------------------------------------------------------------
+
+def _rejection_record(freq, h):
+    if np.iscomplexobj(freq):
+        raise MeasureError("frequency must be real")
+    freq, re, im = _vectors(freq, np.real(h), np.imag(h))
+    _rising(freq, "frequency")
+    if np.any(freq <= 0):
+        raise MeasureError("frequency must be positive")
+    magnitude = np.hypot(re, im)
+    if np.any(magnitude == 0):
+        raise MeasureError("supply gain is zero, so its rejection is unbounded")
+    return np.log10(freq), -20 * np.log10(magnitude)
+
+
+def rejection_db(freq, h, at):
+    """PSRR in dB, -20·log10|h| of the supply gain h, at frequency `at`.
+
+    Interpolated linearly in dB over log frequency.
+    """
+    logf, decibel = _rejection_record(freq, h)
+    if not at > 0 or not logf[0] <= np.log10(at) <= logf[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the record")
+    return float(np.interp(np.log10(at), logf, decibel))
+
+
+def worst_rejection(freq, h, low, high):
+    """Least PSRR in dB over the band from low to high, and its frequency.
+
+    Between points the rejection is linear in log frequency, so its least
+    lies on a point of the record or on an edge of the band.
+    """
+    logf, decibel = _rejection_record(freq, h)
+    if not 0 < low < high or not logf[0] <= np.log10(low) or not np.log10(high) <= logf[-1]:
+        raise MeasureError(f"band {low:g} to {high:g} Hz lies outside the record")
+    inside = (logf > np.log10(low)) & (logf < np.log10(high))
+    candidates = np.concatenate([[np.log10(low)], logf[inside], [np.log10(high)]])
+    levels = np.interp(candidates, logf, decibel)
+    k = int(np.argmin(levels))
+    return float(levels[k]), float(10 ** candidates[k])
+
+
+# ------------------------------------------------------------------------------
 # Transient figures
 # ------------------------------------------------------------------------------
 
