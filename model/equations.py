@@ -224,6 +224,7 @@ def unity_gain_frequency(p, points_per_decade=50):
     if abs(dc_gain(p)) <= 1:
         raise EquationError("DC loop gain is not above unity")
 
+    # coarse scan, then the first fall refined
     corners = [abs(f[name]) for name in ("z_rhp", "z1", "z2", "p_d", "p4", "p5", "omega_0")]
     low, high = abs(f["p_d"]) / 10, 1e3 * max(corners)
     count = int(math.ceil(points_per_decade * math.log10(high / low))) + 1
@@ -325,6 +326,8 @@ def cardan_roots(a, b, c, d):
     """Roots of a·s^3 + b·s^2 + c·s + d by Cardan's method, real roots first."""
     if a == 0:
         raise EquationError("leading coefficient is zero, so this is no cubic")
+
+    # monic form
     b, c, d = b / a, c / a, d / a
 
     # the loop's coefficients span some thirty decades, so s = scale·x first
@@ -339,6 +342,7 @@ def cardan_roots(a, b, c, d):
     depressed_q = 2 * b ** 3 / 27 - b * c / 3 + d
     discriminant = (depressed_q / 2) ** 2 + (depressed_p / 3) ** 3
 
+    # one real root and a complex pair
     if discriminant > 0:
         # u takes the sign of -Q, so that u and v do not cancel
         u = np.cbrt(-depressed_q / 2 - math.copysign(math.sqrt(discriminant), depressed_q))
@@ -411,8 +415,12 @@ def _routh_margin(p):
 def _least_width(p, margin, low, high, points):
     low = p["w_pass"] / 100 if low is None else low
     high = p["w_pass"] * 100 if high is None else high
+
+    # margin over a grid of widths
     widths = np.geomspace(low, high, points)
     margins = np.array([margin(scaled_to_width(p, w)) for w in widths])
+
+    # last crossing into the left half-plane
     if margins[-1] <= 0:
         raise EquationError(f"complex pair is not in the left half-plane at {high * 1e3:g} mm")
     unstable = np.nonzero(margins <= 0)[0]

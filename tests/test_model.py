@@ -332,10 +332,11 @@ CUBICS = [
 @pytest.mark.parametrize("name, roots", CUBICS, ids=[c[0] for c in CUBICS])
 def test_cardan_matches_numpy(name, roots):
     # a leading coefficient of the loop's own magnitude
-    # Cardan's shift by b/3 costs accuracy in proportion to the largest root,
-    # so every root is held to 1e-12 of that (both solvers err near 1e-14)
     coefficients = 4.7e-24 * np.real(np.poly(roots))
     got = equations.cardan_roots(*coefficients)
+
+    # Cardan's shift by b/3 costs accuracy in proportion to the largest root,
+    # so every root is held to 1e-12 of that (both solvers err near 1e-14)
     tolerance = 1e-12 * max(abs(r) for r in roots)
     for expect in (np.roots(coefficients), np.array(roots)):
         for root in expect:
