@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# bench.py  ·  command bench of the Python model
+# ==============================================================================
+
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from model import blocks, network  # noqa: E402
+from model.blocks import LOADS, NOISE_LOAD  # noqa: E402
+
+NOISE_FREQ = 10e3
+PSRR_FREQS = {"psrr_100k_db": 100e3, "psrr_1k_db": 1e3}
+
+
+def figure(name, value):
+    if value is None or not math.isfinite(value):
+        raise blocks.BlockError(f"figure {name} is not a finite number")
+    print(f"{name} = {value:.6g}")
+
+
+def milliamps(load):
+    return f"{load * 1e3:g}ma"
+
+
+# ------------------------------------------------------------------------------
+# Static budget
+# ------------------------------------------------------------------------------
+
+def print_budget(measurement, with_line):
+    for name, value in network.static_budget(measurement, with_line).items():
+        figure(name, value)
+    worst = max(abs(level["vout"] - blocks.VOUT_TARGET) for level in measurement.levels.values())
+    figure("vout_error_ngspice_pct", worst / blocks.VOUT_TARGET * 100)
+
+
+# ------------------------------------------------------------------------------
+# Loop, rejection and noise
+# ------------------------------------------------------------------------------
+
+def print_loop(measurement):
+    for load, (margin, ugf, gain_margin) in network.loop_figures(measurement).items():
+        figure(f"pm_deg_{milliamps(load)}", margin)
+        figure(f"ugf_{milliamps(load)}_mhz", ugf / 1e6)
+        if gain_margin is None:
+            raise blocks.BlockError(f"model loop at {milliamps(load)} never reaches -180 deg below unity gain")
+        figure(f"gm_db_{milliamps(load)}", gain_margin)
+
+
+def print_psrr(measurement):
+    rejection = network.psrr_db(measurement)
+    freq = measurement.freq
+    for name, target in PSRR_FREQS.items():
+        figure(name, float(np.interp(math.log10(target), np.log10(freq), rejection[NOISE_LOAD])))
+    path = os.path.join(measurement.setting.folder, "psrr.csv")
+    columns = ["freq_hz"] + [f"psrr_{milliamps(load)}_db" for load in LOADS]
+    table = np.column_stack([freq] + [rejection[load] for load in LOADS])
+    np.savetxt(path, table, delimiter=",", header=",".join(columns), comments="", fmt="%.6g")
+
+
+def print_noise(measurement):
+    freq, model, shares = network.output_noise(measurement)
+    ngspice = measurement.noise["regulator"]["total"]
+    if len(ngspice) != len(freq) or not np.allclose(measurement.noise["regulator"]["freq"], freq):
+        raise blocks.BlockError("regulator noise sweep differs from the block noise sweep")
+    index = int(np.argmin(np.abs(np.log(freq / NOISE_FREQ))))
+    if abs(freq[index] / NOISE_FREQ - 1) > 1e-6:
+        raise blocks.BlockError("noise sweep has no point at 10 kHz")
+    figure("noise_model_nv", model[index] * 1e9)
+    figure("noise_ngspice_nv", ngspice[index] * 1e9)
+    figure("noise_error_db", abs(20 * math.log10(model[index] / ngspice[index])))
+    for group, density in shares.items():
+        figure(f"noise_{group}_nv", density[index] * 1e9)
+
+    path = os.path.join(measurement.setting.folder, "noise.csv")
+    columns = ["freq_hz", "model_v_rthz", "ngspice_v_rthz"] + [f"{group}_v_rthz" for group in shares]
+    table = np.column_stack([freq, model, ngspice] + list(shares.values()))
+    np.savetxt(path, table, delimiter=",", header=",".join(columns), comments="", fmt="%.6g")
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+
+TOP_UNITS = {
+    "beta": ("beta", 1), "r_fb1": ("r_fb1_kohm", 1e-3), "r_fb2": ("r_fb2_kohm", 1e-3),
+    "c_l": ("c_l_pf", 1e12), "r_c_a": ("r_c_a_kohm", 1e-3), "r_c_b": ("r_c_b_kohm", 1e-3),
+    "c_c_a": ("c_c_a_pf", 1e12), "c_c_b": ("c_c_b_pf", 1e12), "gm7": ("gm7_us", 1e6),
+    "gm9": ("gm9_us", 1e6), "gm_da": ("gm_da_us", 1e6), "gm_db": ("gm_db_us", 1e6),
+    "k_a": ("k_a", 1), "k_b": ("k_b", 1), "c_i1": ("c_i1_ff", 1e15), "c_i2": ("c_i2_ff", 1e15),
+    "w_pass": ("w_pass_mm", 1e3), "c_ov_gs": ("c_ov_gs_pf_per_m", 1e12),
+    "c_ov_gd": ("c_ov_gd_pf_per_m", 1e12),
+}
+
+LOAD_UNITS = {
+    "gm1": ("gm1_us", 1e6), "r_o1": ("r_o1_kohm", 1e-3), "c_o1": ("c_o1_ff", 1e15),
+    "gm3": ("gm3_us", 1e6), "g_ea": ("g_ea_us", 1e6), "r_g": ("r_g_kohm", 1e-3),
+    "c_g": ("c_g_pf", 1e12), "gm_p": ("gm_p_ms", 1e3), "gds_p": ("gds_p_us", 1e6),
+    "c_gs_p": ("c_gs_p_pf", 1e12), "c_gd_p": ("c_gd_p_pf", 1e12), "c_db_p": ("c_db_p_pf", 1e12),
+    "r_o": ("r_o_ohm", 1),
+}
+
+
+def print_params(params):
+    for key, (name, scale) in TOP_UNITS.items():
+        figure(name, params[key] * scale)
+    for load, values in params["loads"].items():
+        for key, (name, scale) in LOAD_UNITS.items():
+            head, _, unit = name.rpartition("_") if "_" in name else (name, "", "")
+            figure(f"{head}_{milliamps(load)}_{unit}", values[key] * scale)
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    try:
+        setting = blocks.setting_from_environment()
+        measurement = blocks.measure(setting)
+        if setting.static:
+            print_budget(measurement, with_line=False)
+            return 0
+        print_noise(measurement)
+        print_loop(measurement)
+        print_psrr(measurement)
+        print_budget(measurement, with_line=True)
+        print_params(measurement.params)
+    except (blocks.BlockError, ValueError, KeyError, OSError, ZeroDivisionError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

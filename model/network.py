@@ -1,0 +1,177 @@
+# ==============================================================================
+# network.py  ·  small-signal network of the regulator
+# ==============================================================================
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from model.blocks import LOADS, NOISE_LOAD, SUPPLY_RANGE, VOUT_TARGET
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import measure  # noqa: E402
+
+NOISE_GROUPS = ("core", "bias", "vref", "divider", "pass")
+
+
+# ------------------------------------------------------------------------------
+# Two-node network
+# ------------------------------------------------------------------------------
+# Unknowns are the gate and vout voltages. Each block enters through the
+# currents into its ports per volt at each port, measured with every port held
+# (core, pass) or with fb open (divider). fb is the divider's output,
+# fb = beta·vout + e, where e is the divider's own noise. The core's load on fb
+# is left out: its input is a transistor gate beside the divider's 28 kOhm.
+
+class Network:
+    """The regulator at one load, from the block admittances of a measurement."""
+
+    def __init__(self, measurement, load):
+        self.freq = measurement.freq
+        self.load = load
+        self.core = measurement.core[load]
+        self.passblock = measurement.passblock[load]
+        self.beta = measurement.divider["beta"]
+        self.divider = measurement.divider["y"]
+        self.cout = measurement.cout
+
+    def solve(self, fb_gain, gate_source, vout_source):
+        """Gate and vout voltages for KCL at the two nodes.
+
+        fb_gain is fb per volt of vout (beta when the loop is closed, zero when
+        it is broken). gate_source and vout_source are currents into each node
+        from everything that is not a function of the two unknowns.
+        """
+        core, passblock = self.core, self.passblock
+
+        # KCL at the gate: core and pass block
+        gate_gate = core["gate", "gate"] + passblock["gate", "gate"]
+        gate_vout = core["gate", "vout"] + passblock["gate", "vout"] + core["gate", "fb"] * fb_gain
+
+        # KCL at vout: core, pass block, divider and load capacitor
+        vout_gate = core["vout", "gate"] + passblock["vout", "gate"]
+        vout_vout = (core["vout", "vout"] + passblock["vout", "vout"] + self.divider + self.cout
+                     + core["vout", "fb"] * fb_gain)
+
+        determinant = gate_gate * vout_vout - gate_vout * vout_gate
+        gate = (gate_source * vout_vout - gate_vout * vout_source) / determinant
+        vout = (gate_gate * vout_source - vout_gate * gate_source) / determinant
+        return gate, vout
+
+    def fb_drive(self, fb):
+        """Currents into the gate and vout nodes from the core's response to fb."""
+        return -self.core["gate", "fb"] * fb, -self.core["vout", "fb"] * fb
+
+    def supply_drive(self, vdd):
+        gate = -(self.core["gate", "vdd"] + self.passblock["gate", "vdd"]) * vdd
+        vout = -(self.core["vout", "vdd"] + self.passblock["vout", "vdd"]) * vdd
+        return gate, vout
+
+    def loop_gain(self):
+        """Return ratio broken at fb: a volt at the core's fb input, back through the divider."""
+        gate_source, vout_source = self.fb_drive(1.0)
+        _, vout = self.solve(0.0, gate_source, vout_source)
+        return -self.beta * vout
+
+    def psrr(self):
+        """vout per volt of vdd with the loop closed."""
+        _, vout = self.solve(self.beta, *self.supply_drive(1.0))
+        return vout
+
+    def gate_to_vout(self):
+        """vout per ampere into the gate node, loop closed."""
+        ones = np.ones_like(self.freq, dtype=complex)
+        return self.solve(self.beta, ones, 0 * ones)[1]
+
+    def vout_to_vout(self):
+        """vout per ampere into the vout node, loop closed."""
+        ones = np.ones_like(self.freq, dtype=complex)
+        return self.solve(self.beta, 0 * ones, ones)[1]
+
+    def fb_noise_to_vout(self):
+        """vout per volt of noise in series with the divider's output."""
+        return self.solve(self.beta, *self.fb_drive(np.ones_like(self.freq, dtype=complex)))[1]
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def loop_figures(measurement):
+    """Phase margin, unity-gain frequency and gain margin at every load."""
+    figures = {}
+    for load in LOADS:
+        t = Network(measurement, load).loop_gain()
+        figures[load] = measure.loop_figures(measurement.freq, t)
+    return figures
+
+
+def psrr_db(measurement):
+    """Supply rejection in dB at every load."""
+    return {load: -20 * np.log10(np.abs(Network(measurement, load).psrr())) for load in LOADS}
+
+
+def output_noise(measurement):
+    """Output noise density at the noise load with each block's share.
+
+    The core deck's gate current noise carries the core, its bias and the
+    reference resistor; the pass deck's vout current noise the pass block; the
+    divider deck's open-circuit fb noise the divider.
+    """
+    from model.blocks import noise_group
+
+    network = Network(measurement, NOISE_LOAD)
+    spectra = measurement.noise
+    freq = spectra["core"]["freq"]
+    index = np.array([int(np.argmin(np.abs(np.log(measurement.freq / f)))) for f in freq])
+    if np.max(np.abs(measurement.freq[index] / freq - 1)) > 1e-6:
+        raise ValueError("noise sweep is not a subset of the ac sweep")
+
+    transfer = {"core": np.abs(network.gate_to_vout()[index]),
+                "pass": np.abs(network.vout_to_vout()[index]),
+                "divider": np.abs(network.fb_noise_to_vout()[index])}
+    shares = {group: np.zeros_like(freq) for group in NOISE_GROUPS}
+    for run in ("core", "pass", "divider"):
+        for device, density in spectra[run]["devices"].items():
+            group = noise_group(device)
+            if group is None:
+                continue
+            shares[group] += (transfer[run] * density) ** 2
+    total = np.sqrt(sum(shares.values()))
+    return freq, total, {group: np.sqrt(power) for group, power in shares.items()}
+
+
+# ------------------------------------------------------------------------------
+# Static error budget
+# ------------------------------------------------------------------------------
+
+def static_budget(measurement, with_line=True):
+    """Output error from the static decks, and how each part is obtained.
+
+    vout at each load is the fb level at which the core's gate current is zero
+    (gate and vout held at the regulator's levels) over the divider's ratio.
+    """
+    setting, static = measurement.setting, measurement.static
+    beta = static["beta"]
+    vout = {load: fb / beta for load, fb in static["fb_zero"].items()}
+    budget = {
+        # input offset at the noise load, referred to vout
+        "offset_mv": (static["fb_zero"][NOISE_LOAD] - setting.vref) / beta * 1e3,
+        # divider ratio against the specification's output for the reference given
+        "divider_mv": (setting.vref / beta - VOUT_TARGET) * 1e3,
+        "load_regulation_mv": (vout[LOADS[0]] - vout[LOADS[-1]]) * 1e3,
+    }
+    for load, value in vout.items():
+        budget[f"vout_model_{load * 1e3:g}ma_v"] = value
+    budget["vout_error_pct"] = max(abs(v - VOUT_TARGET) for v in vout.values()) / VOUT_TARGET * 100
+    if "drift" in static:
+        # the core's offset and the divider over -20 to 85 C at the noise load's levels
+        levels = [fb / ratio for _, fb, ratio in static["drift"]]
+        budget["drift_mv"] = (max(levels) - min(levels)) * 1e3
+    if with_line:
+        # small-signal rejection at the lowest frequency over the specification's input range
+        rejection = abs(Network(measurement, NOISE_LOAD).psrr()[0])
+        budget["line_regulation_mv"] = rejection * (SUPPLY_RANGE[1] - SUPPLY_RANGE[0]) * 1e3
+    return budget
