@@ -106,13 +106,19 @@ LOAD_UNITS = {
 }
 
 
-def print_params(params):
+def print_params(measurement):
+    params = measurement.params
     for key, (name, scale) in TOP_UNITS.items():
         figure(name, params[key] * scale)
     for load, values in params["loads"].items():
         for key, (name, scale) in LOAD_UNITS.items():
-            head, _, unit = name.rpartition("_") if "_" in name else (name, "", "")
+            head, _, unit = name.rpartition("_")
             figure(f"{head}_{milliamps(load)}_{unit}", values[key] * scale)
+
+        # the same pass device figures from the compact model, for comparison
+        for key, value in blocks.pass_osdi(measurement.osdi[load]["pass"]).items():
+            head, _, unit = LOAD_UNITS[key][0].rpartition("_")
+            figure(f"{head}_osdi_{milliamps(load)}_{unit}", value * LOAD_UNITS[key][1])
 
 
 # ------------------------------------------------------------------------------
@@ -130,7 +136,7 @@ def main():
         print_loop(measurement)
         print_psrr(measurement)
         print_budget(measurement, with_line=True)
-        print_params(measurement.params)
+        print_params(measurement)
     except (blocks.BlockError, ValueError, KeyError, OSError, ZeroDivisionError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

@@ -25,7 +25,7 @@ VOUT_TARGET  = 1.2
 SUPPLY_RANGE = (1.55, 1.95)
 
 # fb sweep of the static deck around each operating point
-STATIC_SPAN = 25e-3
+STATIC_SPAN = 60e-3
 STATIC_STEP = 0.5e-3
 DRIFT_TEMPS = (-20.0, 85.0, 15.0)
 
@@ -513,6 +513,14 @@ def divider_block(tag, level):
             ""]
 
 
+def divider_port(tag, level):
+    return ["* divider, vout held and fb driven",
+            f"xd{tag} vo{tag} fb{tag} 0 ldo_divider",
+            f"vvo{tag} vo{tag} 0 dc {level['vout']:.10g} ac 0",
+            f"vfb{tag} fb{tag} 0 dc {level['fb']:.10g} ac 0",
+            ""]
+
+
 def cout_block(tag, level):
     return ["* load capacitor",
             f"xo{tag} vo{tag} 0 ldo_cout",
@@ -622,8 +630,9 @@ def nodesets(level, tag, cells=None):
 # AC deck of every block at every load
 # ------------------------------------------------------------------------------
 
-CORE_OSDI = ("gm", "gds", "ids", "cgg")
-PASS_OSDI = ("gm", "gds", "ids", "cgg", "cgs", "cgd", "cgsol", "cgdol", "cjd", "cdd")
+# PSP gives intrinsic capacitances (cgg = cgs + cgd + cgb) and overlaps apart
+CORE_OSDI = ("gm", "gds", "ids", "cgg", "cgsol", "cgdol")
+PASS_OSDI = ("gm", "gds", "ids", "cgg", "cgs", "cgd", "cgb", "cgsol", "cgdol", "cjd")
 
 EXCITATIONS = ("fb", "vout", "gate", "vdd")
 
@@ -654,13 +663,15 @@ def ac_deck(setting, topology, levels):
 
     typical = levels[NOISE_LOAD]
     body += divider_block("d", typical)
+    body += divider_port("f", typical)
     body += cout_block("o", typical)
     body += passive_alone("ra", topology.rc_a, "xcomp_da", "xcomp_ga", typical["da"], typical["ga"])
     body += passive_alone("rb", topology.rc_b, "xcomp_db", "xcomp_gb", typical["db"], typical["gb"])
     body += passive_alone("ca", topology.cc_a, "xcomp_ga", "vout", typical["ga"], typical["vout"])
     body += passive_alone("cb", topology.cc_b, "xcomp_gb", "vout", typical["gb"], typical["vout"])
     sources["vout"] += ["vvod", "vvoo"]
-    ac_vectors += ["i(vvod)", "v(fbd)", "i(vvoo)", "i(vara)", "i(varb)", "i(vaca)", "i(vacb)"]
+    sources["fb"].append("vfbf")
+    ac_vectors += ["i(vvod)", "v(fbd)", "i(vfbf)", "i(vvoo)", "i(vara)", "i(varb)", "i(vaca)", "i(vacb)"]
 
     lines = ["save " + " ".join(op_vectors + ac_vectors), "op",
              "write op_blocks.raw " + " ".join(op_vectors)]
@@ -798,7 +809,8 @@ def read_ac(setting, topology, measurement):
 
     vout_plot = plots["vout"]
     measurement.divider = {"beta": vector(vout_plot, "v(fbd)", "ac_vout.raw"),
-                           "y": current(vout_plot, "vvod", "vout")}
+                           "y": current(vout_plot, "vvod", "vout"),
+                           "y_fb": current(plots["fb"], "vfbf", "fb")}
     measurement.cout = current(vout_plot, "vvoo", "vout")
     passive = {}
     for tag in ("ra", "rb", "ca", "cb"):
@@ -928,6 +940,19 @@ def _corner_frequency(freq, h):
     return float(10 ** (math.log10(freq[k - 1]) + share * math.log10(freq[k] / freq[k - 1])))
 
 
+def _gate_total(values):
+    return values["cgg"] + values["cgsol"] + values["cgdol"]
+
+
+def pass_osdi(values):
+    """The pass device's figures from its compact-model operating point."""
+    return {"gm_p":   values["gm"],
+            "gds_p":  values["gds"],
+            "c_gs_p": values["cgs"] + values["cgb"] + values["cgsol"],
+            "c_gd_p": values["cgd"] + values["cgdol"],
+            "c_db_p": values["cjd"]}
+
+
 def build_params(measurement, topology, passive):
     setting, freq = measurement.setting, measurement.freq
     static, osdi = measurement.static, measurement.osdi
@@ -950,8 +975,8 @@ def build_params(measurement, topology, passive):
         "gm_db":  typical["diode_b"]["gm"],
         "k_a":    typical["mirror_a_out"]["ids"] / typical["mirror_a_in"]["ids"],
         "k_b":    typical["mirror_b_out"]["ids"] / typical["mirror_b_in"]["ids"],
-        "c_i1":   typical["m7"]["cgg"] + topology.wire_a,
-        "c_i2":   typical["m9"]["cgg"] + topology.wire_b,
+        "c_i1":   _gate_total(typical["m7"]) + topology.wire_a,
+        "c_i2":   _gate_total(typical["m9"]) + topology.wire_b,
         "w_pass": topology.w_pass,
         "c_ov_gs": osdi[LOADS[0]]["pass"]["cgsol"] / topology.w_pass,
         "c_ov_gd": osdi[LOADS[0]]["pass"]["cgdol"] / topology.w_pass,

@@ -21,9 +21,9 @@ NOISE_GROUPS = ("core", "bias", "vref", "divider", "pass")
 # ------------------------------------------------------------------------------
 # Unknowns are the gate and vout voltages. Each block enters through the
 # currents into its ports per volt at each port, measured with every port held
-# (core, pass) or with fb open (divider). fb is the divider's output,
-# fb = beta·vout + e, where e is the divider's own noise. The core's load on fb
-# is left out: its input is a transistor gate beside the divider's 28 kOhm.
+# (core, pass) or with fb open (divider). fb is the divider's open-circuit
+# output, beta·vout + e with e its own noise, loaded by the core's fb input:
+# KCL at fb, y_div·(fb - beta·vout - e) + y_core·fb = 0, gives fb below.
 
 class Network:
     """The regulator at one load, from the block admittances of a measurement."""
@@ -33,8 +33,10 @@ class Network:
         self.load = load
         self.core = measurement.core[load]
         self.passblock = measurement.passblock[load]
-        self.beta = measurement.divider["beta"]
-        self.divider = measurement.divider["y"]
+        divider = measurement.divider
+        self.load_share = divider["y_fb"] / (divider["y_fb"] + self.core["fb", "fb"])
+        self.beta = divider["beta"] * self.load_share
+        self.divider = divider["y"]
         self.cout = measurement.cout
 
     def solve(self, fb_gain, gate_source, vout_source):
@@ -92,7 +94,7 @@ class Network:
 
     def fb_noise_to_vout(self):
         """vout per volt of noise in series with the divider's output."""
-        return self.solve(self.beta, *self.fb_drive(np.ones_like(self.freq, dtype=complex)))[1]
+        return self.solve(self.beta, *self.fb_drive(self.load_share))[1]
 
 
 # ------------------------------------------------------------------------------
