@@ -3,8 +3,11 @@
 # bench.py  ·  command bench of the Python model
 # ==============================================================================
 
+import importlib
+import importlib.util
 import math
 import os
+import resource
 import sys
 
 import numpy as np
@@ -35,6 +38,7 @@ def milliamps(load):
 def print_budget(measurement, with_line):
     for name, value in network.static_budget(measurement, with_line).items():
         figure(name, value)
+    # the whole regulator in ngspice at the same four loads, for comparison
     worst = max(abs(level["vout"] - blocks.VOUT_TARGET) for level in measurement.levels.values())
     figure("vout_error_ngspice_pct", worst / blocks.VOUT_TARGET * 100)
 
@@ -48,8 +52,9 @@ def print_loop(measurement):
         figure(f"pm_deg_{milliamps(load)}", margin)
         figure(f"ugf_{milliamps(load)}_mhz", ugf / 1e6)
         if gain_margin is None:
-            raise blocks.BlockError(f"model loop at {milliamps(load)} never reaches -180 deg below unity gain")
-        figure(f"gm_db_{milliamps(load)}", gain_margin)
+            raise blocks.BlockError(f"model loop at {milliamps(load)} never reaches -180 deg "
+                                    "below unity gain")
+        figure(f"gain_margin_{milliamps(load)}_db", gain_margin)
 
 
 def print_psrr(measurement):
@@ -122,6 +127,25 @@ def print_params(measurement):
 
 
 # ------------------------------------------------------------------------------
+# Paper's equations
+# ------------------------------------------------------------------------------
+
+def print_equations(params):
+    """Eq. 28 phase margins and Eq. 26 width bounds from model/equations.py."""
+    if importlib.util.find_spec("model.equations") is None:
+        print("model bench: model/equations.py is absent, so no Eq. 26 or Eq. 28 figure is printed",
+              file=sys.stderr)
+        return
+    equations = importlib.import_module("model.equations")
+    for load in LOADS:
+        point = equations.operating_point(params, load)
+        figure(f"pm_eq28_deg_{milliamps(load)}", equations.phase_margin_eq28(point))
+    point = equations.operating_point(params, LOADS[0])
+    figure("w_eq26_process_mm", equations.width_bound_process(point) * 1e3)
+    figure("w_eq26_model_mm", equations.width_bound_model(point) * 1e3)
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
@@ -137,6 +161,9 @@ def main():
         print_psrr(measurement)
         print_budget(measurement, with_line=True)
         print_params(measurement)
+        print_equations(measurement.params)
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        figure("cpu_ngspice_s", usage.ru_utime + usage.ru_stime)
     except (blocks.BlockError, ValueError, KeyError, OSError, ZeroDivisionError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

@@ -29,9 +29,6 @@ STATIC_SPAN = 60e-3
 STATIC_STEP = 0.5e-3
 DRIFT_TEMPS = (-20.0, 85.0, 15.0)
 
-# each ngspice run, counted in Newton iterations' worth of wall time
-RUN_LIMIT = 600
-
 MOS       = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 RESISTORS = ("rppd", "rhigh", "rsil")
 
@@ -138,9 +135,6 @@ class Device:
     params: dict
     text:   str
 
-    def terminal(self, index):
-        return self.nodes[index]
-
 
 def _logical_lines(path):
     with open(path) as handle:
@@ -231,6 +225,21 @@ def osdi_vector(instance, device, quantity):
 # Core and pass block topology
 # ------------------------------------------------------------------------------
 
+# core devices by gate and drain net (None: any drain)
+CORE_GROUPS = {
+    "input":        ("input device at fb",      "fb",       None),
+    "stage2":       ("stage 2 pull-up",         "xea_n1",   "gate"),
+    "m7":           ("branch A transconductor", "xcomp_ga", "xcomp_ma"),
+    "m9":           ("branch B transconductor", "xcomp_gb", "xcomp_mb"),
+    "diode_a":      ("branch A bias diode",     "xcomp_da", "xcomp_da"),
+    "diode_b":      ("branch B bias diode",     "xcomp_db", "xcomp_db"),
+    "mirror_a_in":  ("branch A mirror diode",   "xcomp_ma", "xcomp_ma"),
+    "mirror_a_out": ("branch A mirror output",  "xcomp_ma", "gate"),
+    "mirror_b_in":  ("branch B mirror diode",   "xcomp_mb", "xcomp_mb_src"),
+    "mirror_b_out": ("branch B mirror output",  "xcomp_mb", "xcomp_b_out"),
+}
+
+
 class Topology:
     """Device groups of the core and pass block, found by their connections."""
 
@@ -243,25 +252,12 @@ class Topology:
         self.passblock, _ = flatten(cells, "ldo_pass")
 
         mos = [d for d in self.core if d.model in MOS]
-
-        def group(label, test):
-            found = [d for d in mos if test(*d.nodes)]
+        self.groups = {}
+        for key, (label, gate, drain) in CORE_GROUPS.items():
+            found = [d for d in mos if d.nodes[1] == gate and drain in (None, d.nodes[0])]
             if not found:
                 raise BlockError(f"no device of the core's {label} in the netlist")
-            return found
-
-        self.groups = {
-            "input":        group("input device at fb", lambda d, g, s, b: g == "fb"),
-            "stage2":       group("stage 2 pull-up", lambda d, g, s, b: g == "xea_n1" and d == "gate"),
-            "m7":           group("branch A transconductor", lambda d, g, s, b: g == "xcomp_ga" and d == "xcomp_ma"),
-            "m9":           group("branch B transconductor", lambda d, g, s, b: g == "xcomp_gb" and d == "xcomp_mb"),
-            "diode_a":      group("branch A bias diode", lambda d, g, s, b: g == d == "xcomp_da"),
-            "diode_b":      group("branch B bias diode", lambda d, g, s, b: g == d == "xcomp_db"),
-            "mirror_a_in":  group("branch A mirror diode", lambda d, g, s, b: g == d == "xcomp_ma"),
-            "mirror_a_out": group("branch A mirror output", lambda d, g, s, b: g == "xcomp_ma" and d == "gate"),
-            "mirror_b_in":  group("branch B mirror diode", lambda d, g, s, b: g == "xcomp_mb" and d == "xcomp_mb_src"),
-            "mirror_b_out": group("branch B mirror output", lambda d, g, s, b: g == "xcomp_mb" and d == "xcomp_b_out"),
-        }
+            self.groups[key] = found
         for net in ("xea_n1", "xcomp_ga", "xcomp_gb", "xcomp_da", "xcomp_db"):
             if net not in self.probes:
                 raise BlockError(f"core has no net {net}")
@@ -404,29 +400,29 @@ def start_run(setting, name, deck):
     return name, process, log
 
 
-def finish_run(setting, run):
+FAILURES = ("simulation(s) aborted", "timestep too small", "no convergence", "fatal")
+
+
+def finish_run(setting, run, fallback_allowed):
     name, process, log = run
-    try:
-        code = process.wait(timeout=RUN_LIMIT)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        process.wait()
-        raise BlockError(f"ngspice run {name} did not finish")
-    finally:
-        log.close()
+    code = process.wait()
+    log.close()
     with open(os.path.join(setting.folder, name + ".log")) as handle:
         text = handle.read()
-    lowered = text.lower()
-    problems = [line for line in text.splitlines()
-                if line.lower().startswith("error") or "simulation(s) aborted" in line.lower()
-                or "timestep too small" in line.lower() or "no convergence" in line.lower()]
-    if code != 0 or problems or "fatal" in lowered:
+    problems = [line.strip() for line in text.splitlines()
+                if line.lower().lstrip().startswith("error")
+                or any(words in line.lower() for words in FAILURES)]
+    # A block deck starts from the regulator's solution, so a transient
+    # operating point there means its levels are not the regulator's.
+    if not fallback_allowed and "transient op started" in text.lower():
+        problems.append("operating point only through the transient fallback")
+    if code != 0 or problems:
         detail = problems[0] if problems else f"exit code {code}"
         raise BlockError(f"ngspice run {name} failed: {detail}")
     return text
 
 
-def run_decks(setting, decks):
+def run_decks(setting, decks, fallback_allowed=False):
     """Run decks two at a time and return their logs."""
     logs, pending = {}, list(decks.items())
     while pending:
@@ -435,7 +431,7 @@ def run_decks(setting, decks):
         failure = None
         for run in runs:
             try:
-                logs[run[0]] = finish_run(setting, run)
+                logs[run[0]] = finish_run(setting, run, fallback_allowed)
             except BlockError as error:
                 failure = failure or error
         if failure:
@@ -572,7 +568,8 @@ def operating_points(setting, topology):
         f"dc iloadw 0 {top:.6g} {LOAD_STEP:.6g}",
         "write op.raw all",
     ])
-    run_decks(setting, {"op": deck})
+    # The load sweep may start through the transient fallback; its levels are checked below.
+    run_decks(setting, {"op": deck}, fallback_allowed=True)
     plot = read_plot(setting.folder, "op.raw")
     sweep = -np.real(vector(plot, "i(vvdd)", "op.raw"))
     count = len(sweep)
@@ -686,24 +683,25 @@ def ac_deck(setting, topology, levels):
 # Noise deck at the noise load
 # ------------------------------------------------------------------------------
 
-NOISE_RUNS = ("core", "pass", "divider", "regulator")
+# instance tags of the noise deck
+NOISE_TAGS = {"core": "n", "pass": "q", "divider": "e", "regulator": "r"}
 
 
 def noise_deck(setting, levels):
-    level = levels[NOISE_LOAD]
-    body = core_block(setting, "n", level)
-    body += pass_block(setting, "q", level)
-    body += divider_block("e", level)
-    body += regulator(setting, "r", NOISE_LOAD, level)
+    level, tags = levels[NOISE_LOAD], NOISE_TAGS
+    body = core_block(setting, tags["core"], level)
+    body += pass_block(setting, tags["pass"], level)
+    body += divider_block(tags["divider"], level)
+    body += regulator(setting, tags["regulator"], NOISE_LOAD, level)
     # The H sources read each holding source's current as a noiseless voltage.
     body += ["* short-circuit currents as voltages",
-             "hcore ncore 0 vgn 1",
-             "hpass npass 0 vvoq 1",
+             f"hcore ncore 0 vg{tags['core']} 1",
+             f"hpass npass 0 vvo{tags['pass']} 1",
              ""]
-    outputs = {"core": "v(ncore)", "pass": "v(npass)", "divider": "v(fbe)",
-               "regulator": "v(voutr)"}
+    outputs = {"core": "v(ncore)", "pass": "v(npass)", "divider": f"v(fb{tags['divider']})",
+               "regulator": f"v(vout{tags['regulator']})"}
     lines = []
-    for index, name in enumerate(NOISE_RUNS):
+    for index, name in enumerate(NOISE_TAGS):
         lines += [f"noise {outputs[name]} vvdd {NOISE_SWEEP} 1",
                   f"setplot noise{2 * index + 1}",
                   f"write noise_{name}.raw all"]
@@ -734,7 +732,7 @@ def static_deck(setting, levels, drift):
                   f"dc vfbs {level['fb'] - STATIC_SPAN:.10g} {level['fb'] + STATIC_SPAN:.10g} "
                   f"{STATIC_STEP:.6g} temp {low:g} {high:g} {step:g}",
                   "write drift.raw i(vgs) v(fbt)"]
-    return deck_head(setting, "static error") + "\n".join(body) + "\n" + control(lines)
+    return deck_head(setting, "static levels") + "\n".join(body) + "\n" + control(lines)
 
 
 def zero_crossing(fb, current, source):
@@ -834,17 +832,24 @@ def read_osdi(setting, topology):
     return values
 
 
-def read_noise(setting, topology):
-    """Noise spectra with per-device contributions grouped by block."""
+def read_noise(setting):
+    """Noise spectra with per-device contributions, checked against their totals."""
     spectra = {}
-    for name in NOISE_RUNS:
-        plot = read_plot(setting.folder, f"noise_{name}.raw")
-        freq = np.real(vector(plot, "frequency", f"noise_{name}.raw"))
-        total = np.real(vector(plot, "onoise_spectrum", f"noise_{name}.raw"))
+    for name in NOISE_TAGS:
+        source = f"noise_{name}.raw"
+        plot = read_plot(setting.folder, source)
+        freq = np.real(vector(plot, "frequency", source))
+        total = np.real(vector(plot, "onoise_spectrum", source))
         devices = _device_totals(plot)
         spectra[name] = {"freq": freq, "total": total, "devices": devices}
-    _check_resistor_noise(spectra["core"]["devices"], "xcn.", "the core's rppd")
-    _check_resistor_noise(spectra["divider"]["devices"], "xde.", "the divider's rhigh")
+        if name == "regulator":
+            continue
+        grouped = sum(value ** 2 for device, value in devices.items() if noise_group(device))
+        if np.max(np.abs(grouped / total ** 2 - 1)) > 1e-3:
+            raise BlockError(f"{source}: the grouped contributions miss part of the total")
+    core, divider = NOISE_TAGS["core"], NOISE_TAGS["divider"]
+    _check_resistor_noise(spectra["core"]["devices"], f".xc{core}.", "the core's rppd")
+    _check_resistor_noise(spectra["divider"]["devices"], f".xd{divider}.", "the divider's rhigh")
     return spectra
 
 
@@ -874,15 +879,16 @@ def _check_resistor_noise(devices, prefix, label):
 
 def noise_group(name):
     """Block of the model that a device of the noise decks belongs to."""
-    if ".xcn." in name:
+    core, passtag, divider = NOISE_TAGS["core"], NOISE_TAGS["pass"], NOISE_TAGS["divider"]
+    if f".xc{core}." in name:
         return "core"
-    if ".xbn." in name or name in ("ribiasn", "renn"):
+    if f".xb{core}." in name or name in (f"ribias{core}", f"ren{core}"):
         return "bias"
-    if name == "rvrefn":
+    if name == f"rvref{core}":
         return "vref"
-    if ".xpq." in name or ".xbq." in name or name in ("ribiasq", "renq"):
+    if f".xp{passtag}." in name or f".xb{passtag}." in name or name in (f"ribias{passtag}", f"ren{passtag}"):
         return "pass"
-    if ".xde." in name:
+    if f".xd{divider}." in name:
         return "divider"
     return None
 
@@ -1043,7 +1049,7 @@ def measure(setting=None):
     measurement.static = read_static(setting, levels, drift=True)
     measurement.osdi = read_osdi(setting, topology)
     passive = read_ac(setting, topology, measurement)
-    measurement.noise = read_noise(setting, topology)
+    measurement.noise = read_noise(setting)
     measurement.params = build_params(measurement, topology, passive)
     return measurement
 

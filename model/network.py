@@ -2,7 +2,6 @@
 # network.py  ·  small-signal network of the regulator
 # ==============================================================================
 
-import math
 import os
 import sys
 
