@@ -5,6 +5,7 @@
 
 import importlib
 import importlib.util
+import json
 import math
 import os
 import resource
@@ -113,6 +114,8 @@ LOAD_UNITS = {
 
 def print_params(measurement):
     params = measurement.params
+    with open(os.path.join(measurement.setting.folder, "params.json"), "w") as handle:
+        json.dump(params, handle, indent=1)
     for key, (name, scale) in TOP_UNITS.items():
         figure(name, params[key] * scale)
     for load, values in params["loads"].items():

@@ -228,6 +228,7 @@ def osdi_vector(instance, device, quantity):
 # core devices by gate and drain net (None: any drain)
 CORE_GROUPS = {
     "input":        ("input device at fb",      "fb",       None),
+    "load_n1":      ("stage 1 load at n1",      "xea_cm",   "xea_n1"),
     "stage2":       ("stage 2 pull-up",         "xea_n1",   "gate"),
     "m7":           ("branch A transconductor", "xcomp_ga", "xcomp_ma"),
     "m9":           ("branch B transconductor", "xcomp_gb", "xcomp_mb"),
@@ -266,6 +267,7 @@ class Topology:
         self.rc_b = self._resistor_path("xcomp_db", "xcomp_gb")
         self.cc_a = self._capacitors("xcomp_ga", "vout")
         self.cc_b = self._capacitors("xcomp_gb", "vout")
+        self.wire_n1 = self._wire_capacitance("xea_n1")
         self.wire_a = self._wire_capacitance("xcomp_ga")
         self.wire_b = self._wire_capacitance("xcomp_gb")
 
@@ -400,7 +402,8 @@ def start_run(setting, name, deck):
     return name, process, log
 
 
-FAILURES = ("simulation(s) aborted", "timestep too small", "no convergence", "fatal")
+FAILURES = ("simulation(s) aborted", "timestep too small", "no convergence", "fatal",
+            "too many args")
 
 
 def finish_run(setting, run, fallback_allowed):
@@ -628,10 +631,11 @@ def nodesets(level, tag, cells=None):
 # ------------------------------------------------------------------------------
 
 # PSP gives intrinsic capacitances (cgg = cgs + cgd + cgb) and overlaps apart
-CORE_OSDI = ("gm", "gds", "ids", "cgg", "cgsol", "cgdol")
+CORE_OSDI = ("gm", "gds", "ids", "cgg", "cgsol", "cgdol", "cjd")
 PASS_OSDI = ("gm", "gds", "ids", "cgg", "cgs", "cgd", "cgb", "cgsol", "cgdol", "cjd")
 
 EXCITATIONS = ("fb", "vout", "gate", "vdd")
+SAVE_PART   = 100
 
 
 def _core_devices(topology):
@@ -670,8 +674,10 @@ def ac_deck(setting, topology, levels):
     sources["fb"].append("vfbf")
     ac_vectors += ["i(vvod)", "v(fbd)", "i(vfbf)", "i(vvoo)", "i(vara)", "i(varb)", "i(vaca)", "i(vacb)"]
 
-    lines = ["save " + " ".join(op_vectors + ac_vectors), "op",
-             "write op_blocks.raw " + " ".join(op_vectors)]
+    # ngspice refuses a command line of too many words, so the saves come in parts
+    saved = op_vectors + ac_vectors
+    lines = ["save " + " ".join(saved[k:k + SAVE_PART]) for k in range(0, len(saved), SAVE_PART)]
+    lines += ["op", "write op_blocks.raw all"]
     for name in EXCITATIONS:
         lines += [f"alter {source} acmag=1" for source in sources[name]]
         lines += [f"ac {AC_SWEEP}", f"write ac_{name}.raw " + " ".join(ac_vectors)]
@@ -934,18 +940,6 @@ def _conductance(freq, y):
     return float(np.real(_at(freq, y, LOW_FREQ)))
 
 
-def _corner_frequency(freq, h):
-    """First frequency where |h| falls 3 dB below its low-frequency value."""
-    magnitude = np.abs(h)
-    below = np.nonzero(magnitude < magnitude[0] / math.sqrt(2))[0]
-    if len(below) == 0 or below[0] == 0:
-        raise BlockError("n1 response never falls 3 dB within the sweep")
-    k = below[0]
-    level = magnitude[0] / math.sqrt(2)
-    share = (magnitude[k - 1] - level) / (magnitude[k - 1] - magnitude[k])
-    return float(10 ** (math.log10(freq[k - 1]) + share * math.log10(freq[k] / freq[k - 1])))
-
-
 def _gate_total(values):
     return values["cgg"] + values["cgsol"] + values["cgdol"]
 
@@ -991,10 +985,14 @@ def build_params(measurement, topology, passive):
     for load in LOADS:
         level, groups = measurement.levels[load], osdi[load]
         core, passblock = measurement.core[load], measurement.passblock[load]
-        n1 = measurement.probes[load]["xea_n1"]["fb"]
+        # R_O1 is the one that gives the simulated gain from fb to n1 with gm1
         gm1 = groups["input"]["gm"]
-        r_o1 = float(abs(n1[0])) / gm1
-        c_o1 = 1 / (2 * math.pi * _corner_frequency(freq, n1) * r_o1)
+        r_o1 = float(abs(measurement.probes[load]["xea_n1"]["fb"][0])) / gm1
+
+        # C_O1: stage 2 gates, the drains at n1 and the wiring
+        drains = [groups["input"], groups["load_n1"]]
+        c_o1 = (_gate_total(groups["stage2"]) + sum(d["cjd"] + d["cgdol"] for d in drains)
+                + topology.wire_n1)
         c_gd = -_capacitance(freq, passblock["gate", "vout"])
         g_out = groups["bleeder"]["gds"]
         gds_p = _conductance(freq, passblock["vout", "vout"]) - g_out

@@ -7,9 +7,10 @@ import sys
 
 import numpy as np
 
-from model.blocks import LOADS, NOISE_LOAD, SUPPLY_RANGE, VOUT_TARGET
+from model.blocks import LOADS, NOISE_LOAD, SUPPLY_RANGE, VOUT_TARGET, noise_group
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
 
 NOISE_GROUPS = ("core", "bias", "vref", "divider", "pass")
@@ -121,8 +122,6 @@ def output_noise(measurement):
     reference resistor; the pass deck's vout current noise the pass block; the
     divider deck's open-circuit fb noise the divider.
     """
-    from model.blocks import noise_group
-
     network = Network(measurement, NOISE_LOAD)
     spectra = measurement.noise
     freq = spectra["core"]["freq"]
