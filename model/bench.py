@@ -118,6 +118,10 @@ def print_params(measurement):
         json.dump(params, handle, indent=1)
     for key, (name, scale) in TOP_UNITS.items():
         figure(name, params[key] * scale)
+
+    # branch gate capacitances from the core's ac response, for comparison
+    for key, value in blocks.branch_input_capacitance(measurement, NOISE_LOAD).items():
+        figure(f"{key}_ac_ff", value * 1e15)
     for load, values in params["loads"].items():
         for key, (name, scale) in LOAD_UNITS.items():
             head, _, unit = name.rpartition("_")

@@ -759,18 +759,19 @@ def zero_crossing(fb, current, source):
 
 @dataclass
 class Measurement:
-    setting:  Setting
-    levels:   dict
-    params:   dict = field(default_factory=dict)
-    freq:     np.ndarray = None
-    core:     dict = field(default_factory=dict)
+    setting:   Setting
+    levels:    dict
+    params:    dict = field(default_factory=dict)
+    freq:      np.ndarray = None
+    core:      dict = field(default_factory=dict)
     passblock: dict = field(default_factory=dict)
-    probes:   dict = field(default_factory=dict)
-    divider:  dict = field(default_factory=dict)
-    cout:     np.ndarray = None
-    noise:    dict = field(default_factory=dict)
-    static:   dict = field(default_factory=dict)
-    osdi:     dict = field(default_factory=dict)
+    probes:    dict = field(default_factory=dict)
+    divider:   dict = field(default_factory=dict)
+    passive:   dict = field(default_factory=dict)
+    cout:      np.ndarray = None
+    noise:     dict = field(default_factory=dict)
+    static:    dict = field(default_factory=dict)
+    osdi:      dict = field(default_factory=dict)
 
 
 def _at(freq, values, target):
@@ -944,6 +945,19 @@ def _gate_total(values):
     return values["cgg"] + values["cgsol"] + values["cgdol"]
 
 
+def branch_input_capacitance(measurement, load):
+    """C_i1 and C_i2 from each differentiator's transfer from vout.
+
+    With vout driven, the gate node's own admittance is y_cc·(1/h - 1); this
+    includes the RC's distributed capacitance and, through RC, the bias diode's.
+    """
+    result = {}
+    for key, net, capacitor in (("c_i1", "xcomp_ga", "ca"), ("c_i2", "xcomp_gb", "cb")):
+        h = measurement.probes[load][net]["vout"]
+        result[key] = _capacitance(measurement.freq, measurement.passive[capacitor] * (1 / h - 1))
+    return result
+
+
 def pass_osdi(values):
     """The pass device's figures from its compact-model operating point."""
     return {"gm_p":   values["gm"],
@@ -953,8 +967,8 @@ def pass_osdi(values):
             "c_db_p": values["cjd"]}
 
 
-def build_params(measurement, topology, passive):
-    setting, freq = measurement.setting, measurement.freq
+def build_params(measurement, topology):
+    setting, freq, passive = measurement.setting, measurement.freq, measurement.passive
     static, osdi = measurement.static, measurement.osdi
     typical = osdi[NOISE_LOAD]
     params = {
@@ -1000,7 +1014,9 @@ def build_params(measurement, topology, passive):
         # The kit's substrate network makes vout's admittance look like some 280 pF
         # below 1 MHz (gmb through the well resistance), so Cdb is the junction's.
         c_db = groups["pass"]["cjd"]
-        conductance = gds_p + g_out + 1 / (params["r_fb1"] + params["r_fb2"]) + (1 / r_l if load > 0 else 0.0)
+        conductance = gds_p + g_out + 1 / (params["r_fb1"] + params["r_fb2"])
+        if load > 0:
+            conductance += 1 / r_l
         params["loads"][load] = {
             "iload": load,
             "vout":  level["vout"],
@@ -1046,9 +1062,9 @@ def measure(setting=None):
     run_decks(setting, {"static": static_deck(setting, levels, drift=True)})
     measurement.static = read_static(setting, levels, drift=True)
     measurement.osdi = read_osdi(setting, topology)
-    passive = read_ac(setting, topology, measurement)
+    measurement.passive = read_ac(setting, topology, measurement)
     measurement.noise = read_noise(setting)
-    measurement.params = build_params(measurement, topology, passive)
+    measurement.params = build_params(measurement, topology)
     return measurement
 
 
