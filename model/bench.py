@@ -148,6 +148,10 @@ def print_equations(params):
         point = equations.operating_point(params, load)
         figure(f"pm_eq28_deg_{milliamps(load)}", equations.phase_margin_eq28(point))
     point = equations.operating_point(params, LOADS[0])
+    first, second = equations.drawn_zeros(point)
+    figure("zero_first_mhz", abs(first) / (2 * math.pi) / 1e6)
+    figure("zero_second_mhz", abs(second) / (2 * math.pi) / 1e6)
+    figure("zero_ratio", second / first)
     figure("w_eq26_process_mm", equations.width_bound_process(point) * 1e3)
     figure("w_eq26_model_mm", equations.width_bound_model(point) * 1e3)
 
