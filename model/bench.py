@@ -13,13 +13,15 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from model import blocks, network  # noqa: E402
+from model import blocks, composition, network  # noqa: E402
 from model.blocks import LOADS, NOISE_LOAD  # noqa: E402
+import measure  # noqa: E402
 
 NOISE_FREQ = 10e3
-PSRR_FREQS = {"psrr_100k_db": 100e3, "psrr_1k_db": 1e3}
 
 
 def figure(name, value):
@@ -48,44 +50,67 @@ def print_budget(measurement, with_line):
 # Loop, rejection and noise
 # ------------------------------------------------------------------------------
 
-def print_loop(measurement):
-    for load, (margin, ugf, gain_margin) in network.loop_figures(measurement).items():
-        figure(f"pm_deg_{milliamps(load)}", margin)
-        figure(f"ugf_{milliamps(load)}_mhz", ugf / 1e6)
+def print_margins(figures, tag, source):
+    for load, (margin, ugf, gain_margin) in figures.items():
+        figure(f"pm{tag}_deg_{milliamps(load)}", margin)
+        figure(f"ugf{tag}_{milliamps(load)}_mhz", ugf / 1e6)
         if gain_margin is None:
-            raise blocks.BlockError(f"model loop at {milliamps(load)} never reaches -180 deg "
+            raise blocks.BlockError(f"{source} loop at {milliamps(load)} never reaches -180 deg "
                                     "below unity gain")
-        figure(f"gain_margin_{milliamps(load)}_db", gain_margin)
+        figure(f"gain_margin{tag}_{milliamps(load)}_db", gain_margin)
+
+
+def print_loop(measurement):
+    print_margins(network.loop_figures(measurement.params, measurement.freq), "", "lumped")
+
+    # the composed block records, a check of the block decks
+    print_margins(composition.loop_figures(measurement), "_blocks", "composed")
 
 
 def print_psrr(measurement):
-    rejection = network.psrr_db(measurement)
-    freq = measurement.freq
-    for name, target in PSRR_FREQS.items():
-        figure(name, float(np.interp(math.log10(target), np.log10(freq), rejection[NOISE_LOAD])))
+    freq, params = measurement.freq, measurement.params
+    for name, value in network.psrr_figures(params, freq).items():
+        figure(name, value)
+    composed = composition.Composition(measurement, NOISE_LOAD).psrr()
+    for name, at in network.PSRR_FREQS.items():
+        head, _, tail = name.partition("_")
+        figure(f"{head}_blocks_{tail}", measure.rejection_db(freq, composed, at))
+
+    gains = network.supply_gains(params, freq)
+    rejection = {load: -20 * np.log10(np.abs(gain)) for load, gain in gains.items()}
     path = os.path.join(measurement.setting.folder, "psrr.csv")
     columns = ["freq_hz"] + [f"psrr_{milliamps(load)}_db" for load in LOADS]
     table = np.column_stack([freq] + [rejection[load] for load in LOADS])
     np.savetxt(path, table, delimiter=",", header=",".join(columns), comments="", fmt="%.6g")
 
 
-def print_noise(measurement):
-    freq, model, shares = network.output_noise(measurement)
-    ngspice = measurement.noise["regulator"]["total"]
-    if len(ngspice) != len(freq) or not np.allclose(measurement.noise["regulator"]["freq"], freq):
-        raise blocks.BlockError("regulator noise sweep differs from the block noise sweep")
+def noise_point(freq):
     index = int(np.argmin(np.abs(np.log(freq / NOISE_FREQ))))
     if abs(freq[index] / NOISE_FREQ - 1) > 1e-6:
         raise blocks.BlockError("noise sweep has no point at 10 kHz")
+    return index
+
+
+def print_noise(measurement):
+    freq, model, shares = network.output_noise(measurement.params)
+    blocks_freq, composed, _ = composition.output_noise(measurement)
+    ngspice = measurement.noise["regulator"]["total"]
+    for name, other in (("regulator", measurement.noise["regulator"]["freq"]),
+                        ("composed", blocks_freq)):
+        if len(other) != len(freq) or not np.allclose(other, freq):
+            raise blocks.BlockError(f"{name} noise sweep differs from the mapping's noise sweep")
+    index = noise_point(freq)
     figure("noise_model_nv", model[index] * 1e9)
     figure("noise_ngspice_nv", ngspice[index] * 1e9)
     figure("noise_error_db", abs(20 * math.log10(model[index] / ngspice[index])))
     for group, density in shares.items():
         figure(f"noise_{group}_nv", density[index] * 1e9)
+    figure("noise_blocks_nv", composed[index] * 1e9)
 
     path = os.path.join(measurement.setting.folder, "noise.csv")
-    columns = ["freq_hz", "model_v_rthz", "ngspice_v_rthz"] + [f"{group}_v_rthz" for group in shares]
-    table = np.column_stack([freq, model, ngspice] + list(shares.values()))
+    columns = (["freq_hz", "model_v_rthz", "ngspice_v_rthz"]
+               + [f"{group}_v_rthz" for group in shares] + ["blocks_v_rthz"])
+    table = np.column_stack([freq, model, ngspice] + list(shares.values()) + [composed])
     np.savetxt(path, table, delimiter=",", header=",".join(columns), comments="", fmt="%.6g")
 
 
@@ -103,12 +128,17 @@ TOP_UNITS = {
     "c_ov_gd": ("c_ov_gd_pf_per_m", 1e12),
 }
 
+# fitted poles and zeros are held in rad/s
+MHZ_PER_RAD = 1 / (2e6 * math.pi)
+
 LOAD_UNITS = {
     "gm1": ("gm1_us", 1e6), "r_o1": ("r_o1_kohm", 1e-3), "c_o1": ("c_o1_ff", 1e15),
     "gm3": ("gm3_us", 1e6), "g_ea": ("g_ea_us", 1e6), "r_g": ("r_g_kohm", 1e-3),
     "c_g": ("c_g_pf", 1e12), "gm_p": ("gm_p_ms", 1e3), "gds_p": ("gds_p_us", 1e6),
     "c_gs_p": ("c_gs_p_pf", 1e12), "c_gd_p": ("c_gd_p_pf", 1e12), "c_db_p": ("c_db_p_pf", 1e12),
-    "r_o": ("r_o_ohm", 1),
+    "r_o": ("r_o_ohm", 1), "c_o2": ("c_o2_pf", 1e12), "g_dd": ("g_dd_us", 1e6),
+    "c_dd": ("c_dd_pf", 1e12), "lag_zero": ("lag_zero_mhz", MHZ_PER_RAD),
+    "lag_pole": ("lag_pole_mhz", MHZ_PER_RAD), "n1_pole": ("n1_pole_mhz", MHZ_PER_RAD),
 }
 
 

@@ -8,6 +8,7 @@ import subprocess
 from dataclasses import dataclass, field
 
 import numpy as np
+from scipy import optimize
 
 ROOT      = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP_LEVEL = os.path.join(ROOT, "cells", "ldo.spice")
@@ -932,6 +933,49 @@ def read_static(setting, levels, drift):
 # ------------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------------
+# The parameter mapping (params.json), SI units, angular frequencies in rad/s:
+#
+#   beta            divider ratio fb/vout at DC
+#   r_fb1, r_fb2    divider resistances above and below fb
+#   c_l             load capacitor at 100 kHz
+#   r_c_a, r_c_b    branch resistors RC of branches A and B
+#   c_c_a, c_c_b    branch capacitors CC of branches A and B
+#   gm7, gm9        branch transconductors at the noise load
+#   gm_da, gm_db    branch bias diodes, 1/gm_d in series with RC
+#   k_a, k_b        branch mirror gains
+#   c_i1, c_i2      branch gate capacitances, compact model and wiring
+#   w_pass          pass device width
+#   c_ov_gs/gd      pass device overlap capacitance per width
+#   noise           noise spectra at the noise load, each a list:
+#     freq            their frequencies
+#     ea_core         core devices, referred to fb, V/rtHz
+#     ea_bias         bias cell, referred to fb, V/rtHz
+#     ea_vref         10 kOhm reference source, referred to fb, V/rtHz
+#     divider         divider's open-circuit fb noise, V/rtHz
+#     pass            pass block's short-circuit vout current, A/rtHz
+#   loads           per load current:
+#     vout, vgate, vfb  levels of the whole regulator
+#     gm1, r_o1, c_o1   stage 1 input device, gain resistance, n1 capacitance
+#     gm3               stage 2 pull-up
+#     g_ea              core's DC transconductance from fb to gate current
+#     lag_pole          first stage's lag pole, fitted
+#     lag_zero          first stage's lag zero, fitted
+#     n1_pole           first stage's output pole p5, fitted
+#     r_g               gate resistance to ground, core and pass block
+#     c_o2              core's gate capacitance
+#     c_g               core and pass block gate capacitance
+#     g_dd, c_dd        core's supply-to-gate transadmittance besides branch B
+#     gm8, gm10         branch output transconductances, k·gm7 and k·gm9
+#     gm_p, gds_p       pass device, from the pass block's port admittances
+#     c_gs_p, c_gd_p    pass device gate to vdd and gate to vout
+#     c_db_p            pass device drain junction to its well at vdd
+#     g_out             pass block's other conductance at vout (bleeder)
+#     r_l, r_o, c_o     load resistance, output resistance and capacitance
+
+# first-stage fit band and its worst allowed relative error
+FIT_TOP   = 20e6
+FIT_LIMIT = 0.1
+FIT_STARTS = 4
 
 def _capacitance(freq, y):
     return float(np.imag(_at(freq, y, CAP_FREQ)) / (2 * math.pi * CAP_FREQ))
@@ -943,6 +987,96 @@ def _conductance(freq, y):
 
 def _gate_total(values):
     return values["cgg"] + values["cgsol"] + values["cgdol"]
+
+
+def first_stage(s, g_ea, lag_zero, lag_pole, n1_pole):
+    """g_ea(s), the core's fb-to-gate transconductance as a small rational form."""
+    return g_ea * (1 + s / lag_zero) / ((1 + s / lag_pole) * (1 + s / n1_pole))
+
+
+def fit_first_stage(freq, y_gate_fb, source):
+    """Lag zero, lag pole and n1 pole fitted to the fb-to-gate admittance.
+
+    The fit runs on log magnitude and phase below FIT_TOP from a grid of
+    starts across the band, and fails when any point misses by over FIT_LIMIT.
+    """
+    g_ea = -float(np.real(_at(freq, y_gate_fb, LOW_FREQ)))
+    band = freq <= FIT_TOP
+    if np.count_nonzero(band) < 10:
+        raise BlockError(f"{source}: too few points below {FIT_TOP:g} Hz for the first-stage fit")
+    s = 2j * math.pi * freq[band]
+    measured = -y_gate_fb[band]
+
+    def residual(x):
+        ratio = np.log(first_stage(s, g_ea, *np.exp(x)) / measured)
+        return np.concatenate([ratio.real, ratio.imag])
+
+    # starts and bounds span the band and a decade beyond
+    low, high = math.log(2 * math.pi * freq[band][1]), math.log(20 * math.pi * FIT_TOP)
+    grid = np.linspace(low, high, FIT_STARTS)
+    best = None
+    for start in ((a, b, c) for a in grid for b in grid for c in grid):
+        result = optimize.least_squares(residual, start, bounds=(low, high))
+        if best is None or result.cost < best.cost:
+            best = result
+    if best is None or not best.success:
+        raise BlockError(f"{source}: the first-stage fit did not converge")
+
+    lag_zero, first, second = np.exp(best.x)
+    lag_pole, n1_pole = sorted((first, second))
+    error = np.abs(first_stage(s, g_ea, lag_zero, lag_pole, n1_pole) / measured - 1)
+    worst = int(np.argmax(error))
+    if error[worst] > FIT_LIMIT:
+        raise BlockError(f"{source}: the first-stage fit misses the core's fb-to-gate admittance "
+                         f"by {error[worst] * 100:.1f} % at {freq[band][worst] / 1e6:.3g} MHz")
+    return {"lag_zero": float(lag_zero), "lag_pole": float(lag_pole), "n1_pole": float(n1_pole)}
+
+
+def branch_transfer(s, r_c, c_c, gm_d, c_i):
+    """v_g/v_o of a differentiator: CC into RC and 1/gm_d in series, c_i at its gate."""
+    series = r_c + 1 / gm_d
+    return s * c_c * series / (1 + s * (c_c + c_i) * series)
+
+
+def core_supply(measurement, params, load, gm10):
+    """g_dd and c_dd: the core's vdd-to-gate transadmittance besides branch B.
+
+    Branch B's transconductor and diode sit on vdd, so the network refers that
+    branch to vdd; its share in the lumped form, gm10 times its transfer, is
+    taken out here so that it is not counted twice.
+    """
+    freq = measurement.freq
+    s = 2j * math.pi * freq
+    branch = gm10 * branch_transfer(s, params["r_c_b"], params["c_c_b"], params["gm_db"],
+                                    params["c_i2"])
+    rest = measurement.core[load]["gate", "vdd"] - branch
+    return {"g_dd": -_conductance(freq, rest), "c_dd": -_capacitance(freq, rest)}
+
+
+def noise_spectra(measurement):
+    """The blocks' noise densities at the noise load, the core's referred to fb."""
+    spectra, freq = measurement.noise, measurement.freq
+    noise_freq = spectra["core"]["freq"]
+    index = np.array([int(np.argmin(np.abs(np.log(freq / f)))) for f in noise_freq])
+    if np.max(np.abs(freq[index] / noise_freq - 1)) > 1e-6:
+        raise BlockError("noise sweep is not a subset of the ac sweep")
+    g_ea = np.abs(measurement.core[NOISE_LOAD]["gate", "fb"][index])
+
+    power = {"core": 0.0, "bias": 0.0, "vref": 0.0, "divider": 0.0, "pass": 0.0}
+    for run in ("core", "divider", "pass"):
+        for device, density in spectra[run]["devices"].items():
+            group = noise_group(device)
+            if group is not None:
+                power[group] = power[group] + density ** 2
+    for group, value in power.items():
+        if not np.all(np.asarray(value) > 0):
+            raise BlockError(f"noise runs give no {group} noise")
+    return {"freq":    noise_freq.tolist(),
+            "ea_core": (np.sqrt(power["core"]) / g_ea).tolist(),
+            "ea_bias": (np.sqrt(power["bias"]) / g_ea).tolist(),
+            "ea_vref": (np.sqrt(power["vref"]) / g_ea).tolist(),
+            "divider": np.sqrt(power["divider"]).tolist(),
+            "pass":    np.sqrt(power["pass"]).tolist()}
 
 
 def branch_input_capacitance(measurement, load):
@@ -1042,6 +1176,11 @@ def build_params(measurement, topology):
             "r_o":   1 / conductance,
             "c_o":   params["c_l"] + c_db,
         }
+        figures = params["loads"][load]
+        figures.update(fit_first_stage(freq, core["gate", "fb"],
+                                       f"core at {load * 1e3:g} mA"))
+        figures.update(core_supply(measurement, params, load, figures["gm10"]))
+    params["noise"] = noise_spectra(measurement)
     return params
 
 
