@@ -967,7 +967,8 @@ def read_static(setting, levels, drift):
 #     g_dd, c_dd        core's supply-to-gate transadmittance besides branch B
 #     gm8, gm10         branch output transconductances, k·gm7 and k·gm9
 #     gm_p, gds_p       pass device, from the pass block's port admittances
-#     c_gs_p, c_gd_p    pass device gate to vdd and gate to vout
+#     c_gs_p            pass block gate capacitance less c_gd_p, taken to vdd
+#     c_gd_p            pass device gate to vout
 #     c_db_p            pass device drain junction to its well at vdd
 #     g_out             pass block's other conductance at vout (bleeder)
 #     r_l, r_o, c_o     load resistance, output resistance and capacitance
