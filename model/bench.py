@@ -3,8 +3,6 @@
 # bench.py  ·  command bench of the Python model
 # ==============================================================================
 
-import importlib
-import importlib.util
 import json
 import math
 import os
@@ -17,7 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from model import blocks, composition, network  # noqa: E402
+from model import blocks, composition, equations, network  # noqa: E402
 from model.blocks import LOADS, NOISE_LOAD  # noqa: E402
 import measure  # noqa: E402
 
@@ -71,6 +69,9 @@ def print_psrr(measurement):
     freq, params = measurement.freq, measurement.params
     for name, value in network.psrr_figures(params, freq).items():
         figure(name, value)
+    for name, value in network.psrr_figures(params, freq, branch_feed=False).items():
+        head, _, tail = name.partition("_")
+        figure(f"{head}_no_branch_feed_{tail}", value)
     composed = composition.Composition(measurement, NOISE_LOAD).psrr()
     for name, at in network.PSRR_FREQS.items():
         head, _, tail = name.partition("_")
@@ -168,22 +169,32 @@ def print_params(measurement):
 # ------------------------------------------------------------------------------
 
 def print_equations(params):
-    """Eq. 28 phase margins and Eq. 26 width bounds from model/equations.py."""
-    if importlib.util.find_spec("model.equations") is None:
-        print("model bench: model/equations.py is absent, so no Eq. 26 or Eq. 28 figure is printed",
-              file=sys.stderr)
-        return
-    equations = importlib.import_module("model.equations")
+    """Eq. 28 margins, the drawn zeros, and the Eq. 26 bound in closed form and by the cubic."""
     for load in LOADS:
         point = equations.operating_point(params, load)
         figure(f"pm_eq28_deg_{milliamps(load)}", equations.phase_margin_eq28(point))
+        figure(f"ugf_eq11_{milliamps(load)}_mhz",
+               equations.unity_gain_frequency(point) / (2e6 * math.pi))
+
     point = equations.operating_point(params, LOADS[0])
     first, second = equations.drawn_zeros(point)
-    figure("zero_first_mhz", abs(first) / (2 * math.pi) / 1e6)
-    figure("zero_second_mhz", abs(second) / (2 * math.pi) / 1e6)
+    figure("zero_first_mhz", abs(first) / (2e6 * math.pi))
+    figure("zero_second_mhz", abs(second) / (2e6 * math.pi))
     figure("zero_ratio", second / first)
+
+    # closed form, with the Process Specification's figure and the compact model's
     figure("w_eq26_process_mm", equations.width_bound_process(point) * 1e3)
+    figure("w_eq26_process_low_mm", equations.width_bound_process(point, "low") * 1e3)
     figure("w_eq26_model_mm", equations.width_bound_model(point) * 1e3)
+
+    # the cubic behind Eq. 26, at 0 and 1 mA
+    for load in (0.0, 1e-3):
+        point = equations.operating_point(params, load)
+        pair = max(equations.cubic_poles(point), key=lambda root: abs(root.imag))
+        figure(f"cubic_pair_real_{milliamps(load)}_mhz", pair.real / (2e6 * math.pi))
+        figure(f"cubic_pair_imag_{milliamps(load)}_mhz", abs(pair.imag) / (2e6 * math.pi))
+        width = equations.least_pass_width(point)
+        figure(f"w_cubic_{milliamps(load)}_mm", (width if width is not None else 0.0) * 1e3)
 
 
 # ------------------------------------------------------------------------------

@@ -64,8 +64,13 @@ class Network:
         self.load = load
         self.values = element_values(params, load)
 
-    def solve(self, freq, closed, fb_source=0.0, vdd=0.0, gate_current=0.0, vout_current=0.0):
-        """Gate and vout voltages; closed False breaks the loop at fb."""
+    def solve(self, freq, closed, fb_source=0.0, vdd=0.0, gate_current=0.0, vout_current=0.0,
+              branch_feed=True):
+        """Gate and vout voltages; closed False breaks the loop at fb.
+
+        branch_feed False leaves out what branch B feeds from vdd into the gate
+        and vout, to show the supply rejection that the compensation costs.
+        """
         p = self.values
         s = 2j * math.pi * np.asarray(freq, dtype=float)
 
@@ -76,6 +81,7 @@ class Network:
         draw_a = s * p["c_c_a"] * (1 - branch_a)
         draw_b = s * p["c_c_b"] * (1 - branch_b)
         beta = p["beta"] if closed else 0.0
+        feed = 1.0 if branch_feed else 0.0
 
         # KCL at the gate, leaving through elements = injected:
         #   (1/r_g + s·(c_o2 + c_gs_p + c_gd_p))·v_g - s·c_gd_p·v_o
@@ -85,7 +91,7 @@ class Network:
         gate_gate = 1 / p["r_g"] + s * (p["c_o2"] + p["c_gs_p"] + p["c_gd_p"])
         gate_vout = -s * p["c_gd_p"] - p["gm8"] * branch_a - p["gm10"] * branch_b - g_ea * beta
         gate_free = (g_ea * fb_source
-                     + (p["g_dd"] + s * (p["c_dd"] + p["c_gs_p"]) - p["gm10"] * branch_b) * vdd
+                     + (p["g_dd"] + s * (p["c_dd"] + p["c_gs_p"]) - feed * p["gm10"] * branch_b) * vdd
                      + gate_current)
 
         # KCL at vout, leaving through elements = injected:
@@ -97,7 +103,7 @@ class Network:
         vout_gate = p["gm_p"] - s * p["c_gd_p"]
         vout_vout = (p["gds_p"] + p["g_out"] + 1 / (p["r_fb1"] + p["r_fb2"])
                      + s * (p["c_l"] + p["c_db_p"] + p["c_gd_p"]) + draw_a + draw_b)
-        vout_free = (p["gm_p"] + p["gds_p"] + s * p["c_db_p"] + draw_b) * vdd + vout_current
+        vout_free = (p["gm_p"] + p["gds_p"] + s * p["c_db_p"] + feed * draw_b) * vdd + vout_current
 
         determinant = gate_gate * vout_vout - gate_vout * vout_gate
         gate = (gate_free * vout_vout - gate_vout * vout_free) / determinant
@@ -108,9 +114,9 @@ class Network:
         """Return ratio broken at fb: a volt at the amplifier's input, back through beta."""
         return -self.values["beta"] * self.solve(freq, closed=False, fb_source=1.0)[1]
 
-    def supply_gain(self, freq):
+    def supply_gain(self, freq, branch_feed=True):
         """vout per volt of vdd, loop closed."""
-        return self.solve(freq, closed=True, vdd=1.0)[1]
+        return self.solve(freq, closed=True, vdd=1.0, branch_feed=branch_feed)[1]
 
     def input_gain(self, freq):
         """vout per volt in series with the amplifier's input, loop closed."""
@@ -135,9 +141,9 @@ def supply_gains(params, freq):
     return {load: Network(params, load).supply_gain(freq) for load in LOADS}
 
 
-def psrr_figures(params, freq):
+def psrr_figures(params, freq, branch_feed=True):
     """PSRR at the noise load at each named frequency."""
-    gain = Network(params, NOISE_LOAD).supply_gain(freq)
+    gain = Network(params, NOISE_LOAD).supply_gain(freq, branch_feed)
     return {name: measure.rejection_db(freq, gain, at) for name, at in PSRR_FREQS.items()}
 
 
