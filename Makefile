@@ -9,8 +9,12 @@ BENCH   ?= function
 CORNER  ?= tt
 PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
+RUNS    ?= build/runs
+JOBS    ?= 3
+SAMPLES ?= 100
+SOURCES ?= transistors model
 
-.PHONY: setup sim typical plots layout layout-plot rules signoff test test-measure pending lock
+.PHONY: setup sim typical plot-setup plots record-psrr record-mismatch layout layout-plot rules signoff test test-measure pending lock
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -36,10 +40,26 @@ typical: setup
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
-# Datasheet plots, generated into doc/
-plots: setup
+plot-setup: setup
 	$(PYTHON) -m pip install --no-cache-dir --quiet --root-user-action=ignore matplotlib
-	$(PYTHON) doc/plots.py
+
+# Datasheet plots, generated into doc/
+plots: plot-setup layout
+	$(PYTHON) doc/plots.py --config $(CONFIG) --runs $(RUNS) --jobs $(JOBS)
+
+# ------------------------------------------------------------------------------
+# Long records, outside CI
+# ------------------------------------------------------------------------------
+# Each writes a CSV and a PNG into doc/, and fails when any run gave no record.
+
+record-psrr: plot-setup layout
+	$(PYTHON) model/records.py psrr --config $(CONFIG) --runs $(RUNS) --jobs $(JOBS) --sources $(SOURCES) \
+	  --made-by "make record-psrr CONFIG=$(CONFIG) RUNS=$(RUNS) JOBS=$(JOBS) SOURCES='$(SOURCES)'"
+
+record-mismatch: plot-setup layout
+	$(PYTHON) model/records.py mismatch --config $(CONFIG) --runs $(RUNS) --jobs $(JOBS) --samples $(SAMPLES) \
+	  --sources $(SOURCES) \
+	  --made-by "make record-mismatch CONFIG=$(CONFIG) RUNS=$(RUNS) JOBS=$(JOBS) SAMPLES=$(SAMPLES) SOURCES='$(SOURCES)'"
 
 # ------------------------------------------------------------------------------
 # Drawn core

@@ -1,9 +1,11 @@
-bidwell-regulator psrr: supply rejection at 10 mA
+bidwell-regulator psrr: supply rejection at a given load
 * ==============================================================================
-* psrr.sp  ·  AC on the supply, 10 mA load
+* psrr.sp  ·  AC on the supply, load set by iload
 * ==============================================================================
 
 .include ../cells/ldo.spice
+
+.param iload = 10m
 
 * supply with the AC stimulus, reference and bias
 vvdd    vdd    0      dc {vdd} ac 1
@@ -13,7 +15,7 @@ iibias  vdd    ibias  2u
 ribias  vdd    ibias  20meg
 ren     vdd    en     1k
 
-iload   vout   0      10m
+iload   vout   0      {iload}
 xdut    vdd 0 vout vref ibias en  ldo
 
 .control
@@ -25,6 +27,10 @@ let rejection = -gain_100k
 let rejection_low = -gain_1k
 echo "psrr_100k_db = $&rejection"
 echo "psrr_1k_db = $&rejection_low"
+
+* rejection against frequency, for the records
+let psrr_db = -vdb(vout)
+wrdata psrr.dat psrr_db
 .endc
 
 .end

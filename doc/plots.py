@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# plots.py  ·  datasheet plots from the loop and load-step benches
+# plots.py  ·  datasheet plots from the benches and records
 # ==============================================================================
+import argparse
+import csv
 import os
 import subprocess
 import sys
@@ -20,30 +22,93 @@ CONFIG = "signoff/ldo.toml"
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 LOADS = {"0.0": "0 mA", "0.001": "1 mA", "0.05": "50 mA"}
 STYLES = {"tt": "-", "slow_cold": "--", "fast_hot": ":"}
+COLOURS = {"tt": "tab:blue", "slow_cold": "tab:orange", "fast_hot": "tab:green"}
+DPI = 90
 
 
-def simulate(bench, corner):
-    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner],
-                   cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
-    return os.path.join(ROOT, "build", "signoff", f"ldo.sim.{bench}", "spec", bench)
+class PlotError(RuntimeError):
+    pass
+
+
+def simulate(bench, corner, options, extra=()):
+    """Run one bench at one corner into its own folder; returns the bench's run folders."""
+    out = os.path.join(options.runs, "plots", f"{bench}-{corner}")
+    command = ["signoff", "sim", options.config, bench, "--corner", corner, "--samples", "0",
+               "-j", str(options.jobs), "--out", out, *extra]
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    with open(out + ".log", "w") as log:
+        status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
+
+    # signoff sim also exits non-zero for a row that is missed, such as a pending stretch row, so the
+    # status is reported and each run's data file is what must be present
+    if status != 0:
+        print(f"plots.py: {' '.join(command)} exited {status}, see {out}.log", file=sys.stderr)
+    return os.path.join(out, "spec", bench)
+
+
+def load(path, columns):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise PlotError(f"cannot read {path}: {error}") from error
+    if data.shape[1] < columns or len(data) < 3:
+        raise PlotError(f"{path} holds {data.shape} values, needs {columns} columns")
+    return data
+
+
+def read_record(name):
+    """Rows of a record's CSV and its comment lines."""
+    path = os.path.join(ROOT, "doc", name)
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error}") from error
+    comments = [line[2:] for line in lines if line.startswith("#")]
+    rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    if not rows:
+        raise PlotError(f"{path} holds no rows")
+    return rows, comments
+
+
+def comment(comments, key):
+    for line in comments:
+        if line.startswith(key + ": "):
+            return line[len(key) + 2:]
+    raise PlotError(f"record has no '{key}' line")
+
+
+def limit(comments):
+    """The specification's limit that a record states on its 'limit' line."""
+    words = comment(comments, "limit").split("the specification's ", 1)
+    try:
+        return float(words[1].split()[0])
+    except (IndexError, ValueError) as error:
+        raise PlotError("record's limit line gives no number") from error
+
+
+def finish(figure, name):
+    figure.tight_layout()
+    figure.savefig(os.path.join(ROOT, "doc", name), dpi=DPI)
+    plt.close(figure)
 
 
 # ------------------------------------------------------------------------------
 # Loop gain
 # ------------------------------------------------------------------------------
 
-def loop_gain():
+def loop_gain(options):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5.5))
     colours = dict(zip(LOADS, ["tab:blue", "tab:orange", "tab:green"]))
     for corner in CORNERS:
-        folder = simulate("loop", corner)
-        for load, label in LOADS.items():
-            data = np.loadtxt(os.path.join(folder, f"{corner}_iload_{load}", "loop.dat"))
+        folder = simulate("loop", corner, options, ["--at", "iload=" + ",".join(LOADS)])
+        for level, label in LOADS.items():
+            data = load(os.path.join(folder, f"{corner}_iload_{level}", "loop.dat"), 8)
             freq, t = measure.loop_record(data)
             phase = measure.loop_phase(t)
             name = f"{corner}, {label}"
-            top.semilogx(freq, 20 * np.log10(np.abs(t)), STYLES[corner], color=colours[load], label=name)
-            bottom.semilogx(freq, phase, STYLES[corner], color=colours[load])
+            top.semilogx(freq, 20 * np.log10(np.abs(t)), STYLES[corner], color=colours[level], label=name)
+            bottom.semilogx(freq, phase, STYLES[corner], color=colours[level])
     top.axhline(0, color="grey", linewidth=0.8)
     bottom.axhline(-180, color="grey", linewidth=0.8)
     top.set_ylabel("loop gain (dB)")
@@ -56,38 +121,196 @@ def loop_gain():
     top.set_title("Return ratio at fb, extracted core, loop bench")
     for axis in (top, bottom):
         axis.grid(True, which="both", alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(os.path.join(ROOT, "doc", "loop_gain.png"), dpi=90)
+    finish(figure, "loop_gain.png")
 
 
 # ------------------------------------------------------------------------------
 # Load step
 # ------------------------------------------------------------------------------
 
-def load_step():
-    figure, (rise, fall) = plt.subplots(1, 2, sharey=True, figsize=(7, 3.5))
+def load_step(options):
+    figure, axes = plt.subplots(2, 2, sharex=True, sharey=True, figsize=(7, 5))
+    levels = {"0.0": "0", "0.001": "1"}
     for corner in CORNERS:
-        folder = simulate("load_step", corner)
-        data = np.loadtxt(os.path.join(folder, corner, "load_step.dat"))
-        time = data[:, 0] * 1e6
-        vout = data[:, 1]
-        rise.plot(time - 20, vout, STYLES[corner], label=corner)
-        fall.plot(time - 50, vout, STYLES[corner], label=corner)
-    rise.set_xlim(-1, 4)
-    fall.set_xlim(-1, 4)
-    rise.set_title("1 to 50 mA, 1 us edge", fontsize=9)
-    fall.set_title("50 to 1 mA, 1 us edge", fontsize=9)
-    rise.set_ylabel("vout (V)")
-    for axis in (rise, fall):
-        axis.set_xlabel("time from edge (us)")
+        folder = simulate("load_step", corner, options, ["--at", "ilow=" + ",".join(levels)])
+        for (rise, fall), level in zip(axes, levels):
+            data = load(os.path.join(folder, f"{corner}_ilow_{level}", "load_step.dat"), 6)
+            time = data[:, 0] * 1e6
+            vout = data[:, 1]
+            rise.plot(time - 20, vout, STYLES[corner], linewidth=1, label=corner)
+            fall.plot(time - 50, vout, STYLES[corner], linewidth=1, label=corner)
+    for (rise, fall), label in zip(axes, levels.values()):
+        rise.set_title(f"{label} to 50 mA, 1 us edge", fontsize=8)
+        fall.set_title(f"50 to {label} mA, 1 us edge", fontsize=8)
+        rise.set_ylabel("vout (V)", fontsize=8)
+    for axis in axes.flat:
+        axis.set_xlim(-1, 4)
         axis.axhspan(1.08, 1.32, color="grey", alpha=0.08)
+        axis.tick_params(labelsize=7)
         axis.grid(True, alpha=0.3)
-    rise.legend(fontsize=7)
-    figure.suptitle("Load step, extracted core, load_step bench", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(os.path.join(ROOT, "doc", "load_step.png"), dpi=90)
+    for axis in axes[1]:
+        axis.set_xlabel("time from edge (us)", fontsize=8)
+    axes[0, 0].legend(fontsize=7)
+    figure.suptitle("Load step from 0 and from 1 mA, extracted core, load_step bench", fontsize=10)
+    finish(figure, "load_step.png")
+
+
+# ------------------------------------------------------------------------------
+# Supply rejection
+# ------------------------------------------------------------------------------
+
+def psrr(options):
+    rows, comments = read_record("psrr_record.csv")
+    date = comment(comments, "date")
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7, 4))
+    sources = {"transistors": ("-", "extracted core (psrr bench)"), "model": ("--", "model (model bench)")}
+    drawn = set()
+    misses = []
+    for corner in CORNERS:
+        for source, (style, label) in sources.items():
+            chosen = [r for r in rows if r["source"] == source and r["corner"] == corner and r["psrr_db"]]
+            if not chosen:
+                continue
+            drawn.add(label)
+            curve = np.array([(float(r["freq_hz"]), float(r["psrr_db"])) for r in chosen
+                              if float(r["iload_ma"]) == 10])
+            if len(curve):
+                left.semilogx(curve[:, 0], curve[:, 1], style, color=COLOURS[corner], linewidth=1,
+                              label=f"{corner}, {label.split(' (')[0]}")
+            levels = sorted({float(r["iload_ma"]) for r in chosen})
+            at_100k = []
+            for level in levels:
+                points = np.array(sorted((float(r["freq_hz"]), float(r["psrr_db"])) for r in chosen
+                                         if float(r["iload_ma"]) == level))
+                at_100k.append(np.interp(5.0, np.log10(points[:, 0]), points[:, 1]))
+                if level == 10 and at_100k[-1] < limit(comments):
+                    misses.append(f"{corner}, {label}: {at_100k[-1]:.1f} dB")
+            right.semilogx([max(level, 0.03) for level in levels], at_100k, style, color=COLOURS[corner],
+                           marker="o", markersize=3, linewidth=1)
+    if not drawn:
+        raise PlotError("the PSRR record holds no curve")
+    minimum = limit(comments)
+    left.plot(1e5, minimum, "rv", markersize=5, label=f"the specification's {minimum:g} dB")
+    right.axhline(minimum, color="red", linewidth=0.8)
+    right.text(0.04, minimum + 0.3, f"the specification's {minimum:g} dB at 100 kHz and 10 mA",
+               fontsize=6, color="red")
+    left.set_title("10 mA load", fontsize=8)
+    right.set_title("at 100 kHz; 0 mA drawn at 0.03 mA", fontsize=8)
+    left.set_xlabel("frequency (Hz)", fontsize=8)
+    right.set_xlabel("load (mA)", fontsize=8)
+    left.set_ylabel("PSRR (dB)", fontsize=8)
+    left.set_xlim(10, 1e8)
+    for axis in (left, right):
+        axis.tick_params(labelsize=7)
+        axis.grid(True, which="both", alpha=0.3)
+    left.legend(fontsize=6)
+    if misses:
+        right.text(0.04, 0.05, "missed the specification's limit:\n" + "\n".join(misses),
+                   transform=right.transAxes, fontsize=6, color="red")
+    figure.suptitle(f"Supply rejection, {' and '.join(sorted(drawn))}, record of {date}", fontsize=9)
+    finish(figure, "psrr.png")
+
+
+# ------------------------------------------------------------------------------
+# Output noise
+# ------------------------------------------------------------------------------
+
+def noise(options):
+    folder = simulate("model", "tt", options)
+    path = os.path.join(folder, "tt", "noise.csv")
+    try:
+        table = np.genfromtxt(path, delimiter=",", names=True, comments="#")
+    except (OSError, ValueError) as error:
+        raise PlotError(f"cannot read {path}: {error}") from error
+    names = table.dtype.names or ()
+    needed = ("freq_hz", "model_v_rthz", "ngspice_v_rthz")
+    if any(name not in names for name in needed) or len(table) < 3:
+        raise PlotError(f"{path} has columns {names}, needs {needed}")
+    figure, axis = plt.subplots(figsize=(7, 4))
+    freq = table["freq_hz"]
+    for name in names:
+        if name not in needed:
+            axis.loglog(freq, table[name] * 1e9, linewidth=0.7, alpha=0.7, label=name.removesuffix("_v_rthz"))
+    axis.loglog(freq, table["ngspice_v_rthz"] * 1e9, "k-", linewidth=2, label="ngspice .noise")
+    axis.loglog(freq, table["model_v_rthz"] * 1e9, "r--", linewidth=1.5, label="model")
+    axis.set_xlabel("frequency (Hz)", fontsize=8)
+    axis.set_ylabel("output noise (nV/rtHz)", fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=6, ncol=2)
+    axis.set_title("Output noise density at 10 mA, tt: model and its contributors against ngspice .noise\n"
+                   "of the regulator with the extracted core, model bench", fontsize=9)
+    finish(figure, "noise.png")
+
+
+# ------------------------------------------------------------------------------
+# Output error over mismatch
+# ------------------------------------------------------------------------------
+
+def mismatch(options):
+    rows, comments = read_record("mismatch_record.csv")
+    date = comment(comments, "date")
+    maximum = limit(comments)
+    figure, axes = plt.subplots(1, 3, figsize=(7, 4), sharey=True)
+    sources = {"transistors": ("tab:blue", "extracted core (dc bench)"), "model": ("tab:orange", "model (model bench)")}
+    drawn = set()
+    bins = np.linspace(0, 1.05 * max([maximum] + [float(r["vout_error_pct"]) for r in rows
+                                                  if r["vout_error_pct"]]), 31)
+    for axis, corner in zip(axes, CORNERS):
+        for source, (colour, label) in sources.items():
+            # each sample's worst over the supplies, left out where one of its runs failed
+            by_sample = {}
+            for r in rows:
+                if r["source"] == source and r["corner"] == corner and r["sample"]:
+                    by_sample.setdefault(r["sample"], []).append(r["vout_error_pct"])
+            worst = {k: max(map(float, v)) for k, v in by_sample.items() if all(v)}
+            if worst:
+                drawn.add(label)
+                axis.hist(list(worst.values()), bins=bins, color=colour, alpha=0.6,
+                          label=f"{label.split(' (')[0]}, {len(worst)} samples")
+        axis.axvline(maximum, color="red", linewidth=0.8)
+        axis.set_title(corner, fontsize=8)
+        axis.set_xlabel("worst |VOUT - 1.2 V| (%)", fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=6)
+    if not drawn:
+        raise PlotError("the mismatch record holds no sample")
+    axes[0].set_ylabel("samples", fontsize=8)
+    figure.suptitle(f"Output error over mismatch, 0 to 50 mA: {' and '.join(sorted(drawn))}\n"
+                    f"record of {date}", fontsize=9)
+    finish(figure, "mismatch.png")
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+PLOTS = {"loop_gain": loop_gain, "load_step": load_step, "psrr": psrr, "noise": noise, "mismatch": mismatch}
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="datasheet plots")
+    parser.add_argument("plots", nargs="*", help=f"some of {', '.join(PLOTS)}; all by default")
+    parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--runs", default=os.path.join(ROOT, "build", "runs"), help="folder for the runs")
+    parser.add_argument("--jobs", type=int, default=3)
+    options = parser.parse_args(argv[1:])
+    options.runs = os.path.abspath(options.runs)
+    unknown = [name for name in options.plots if name not in PLOTS]
+    if unknown:
+        parser.error(f"unknown plots {', '.join(unknown)}")
+
+    # Every plot is tried, so that one failure leaves the others drawn, and any failure fails the command.
+    failures = 0
+    for name in options.plots or PLOTS:
+        try:
+            PLOTS[name](options)
+        except (PlotError, measure.MeasureError) as error:
+            print(f"plots.py {name}: {error}", file=sys.stderr)
+            failures += 1
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":
-    loop_gain()
-    load_step()
+    sys.exit(main(sys.argv))
