@@ -3,7 +3,7 @@
 # ==============================================================================
 
 CONFIG  := signoff/ldo.toml
-BENCHES := function dc dropout loop load_step startup startup_ramp psrr iq changeover
+BENCHES := function dc dropout loop load_step startup startup_ramp psrr iq changeover model
 CORNERS := tt slow_cold fast_hot
 BENCH   ?= function
 CORNER  ?= tt
