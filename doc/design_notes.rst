@@ -471,3 +471,61 @@ that fell back on Python's string hashing where two nets used as many
 channels, and that hashing changes with every run. Ties are now broken by net
 name, and six runs with different hash seeds gave the same layout (KLayout's
 layout comparison).
+
+7 Model
+=======
+
+7.1 A composition of the blocks is no model
+-------------------------------------------
+
+The first model bench composed the blocks' measured admittance records at
+every frequency. It agreed with the whole regulator's .noise to 1e-6 dB and
+with the loop bench to 0.2 degrees, because it is the same linear circuit cut
+at its ports. It showed that the block decks are right, but it took no gain,
+gm or capacitance as a parameter. The model is now a lumped network of the
+mapping's scalars (``model/network.py``), and the composition stays beside it
+as a check of the decks (``model/composition.py``). The lumped network agrees
+with .noise within 0.00003 dB at 10 kHz and 0.6 dB up to 10 MHz, and reads 1
+to 4 degrees high in phase margin (model bench, extracted core).
+
+7.2 The paper's closed forms do not carry over
+----------------------------------------------
+
+With this design's block figures, Eq. 11 of the reference paper puts the
+crossover at 3.3 to 9.8 MHz at tt, against 1.4 to 1.8 MHz on the loop bench,
+and Eq. 28 gives 5.9 to 52.3 degrees against 98 to 111. The cubic of Eqs. 17
+to 20 puts the complex pair in the right half-plane at 20 mm at 0 and 1 mA at
+every corner. Three causes were found by reading the equations against the
+mapping. The factor of 4 in Eqs. 16 and 17 belongs to the paper's pair of
+equal branches and raises the crossover fourfold. The paper's Miller term
+(gm8 + gm10)·RC·CC takes branch A's time constant for both branches, where
+branch B's is 4.6 times shorter. Eq. 12 holds gm1·R_O1·gm3 (190 µS), while the
+class-AB stage 2 doubles the measured transconductance (386 µS). The forms are
+kept as the paper writes them, their figures are printed beside the
+simulated ones, and both misses are on the pending list. No correction was
+tried.
+
+7.3 Drain capacitance of the pass device
+----------------------------------------
+
+The pass block's admittance at vout looked like about 280 pF below 1 MHz.
+That is the kit's substrate network (the body effect through the well
+resistance), not junction capacitance. Cdb,P is therefore taken from the
+compact model's operating point (3.4 pF at tt), and gm, gds, Cgs and Cgd from
+the admittances, where they agree with the compact model.
+
+7.4 n1 capacitance from the wrong pole
+--------------------------------------
+
+C_O1 was first found from the -3 dB point of the first stage's response, and
+came out at 1.8 pF, because that point is the lag pole of the split load near
+1.4 MHz. The first stage is now fitted with a lag zero, a lag pole and the n1
+pole below 20 MHz (worst point 5 % off), and C_O1 is the compact model's
+capacitance at n1 with the extracted wiring (63 fF).
+
+7.5 ngspice save line too long
+------------------------------
+
+A save line listing every operating-point vector of the block deck made
+ngspice stop with only "too many args". The bench now saves in several lines
+and treats that message as a failed run.
