@@ -499,7 +499,7 @@ every corner. Three causes were found by reading the equations against the
 mapping. The factor of 4 in Eqs. 16 and 17 belongs to the paper's pair of
 equal branches and raises the crossover fourfold. The paper's Miller term
 (gm8 + gm10)·RC·CC takes branch A's time constant for both branches, where
-branch B's is 4.6 times shorter. Eq. 12 holds gm1·R_O1·gm3 (190 µS), while the
+branch B's is 4.6 times shorter. Eq. 12 holds gm1·R_O1·gm3 (about 190 µS), while the
 class-AB stage 2 doubles the measured transconductance (386 µS). The forms are
 kept as the paper writes them, their figures are printed beside the
 simulated ones, and both misses are on the pending list. No correction was

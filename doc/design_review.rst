@@ -38,12 +38,15 @@ unless a row names another run.
        where cap_cmim, the drain junction and the overlap all move the wrong
        way.
      - high
-     - W = 20 mm. The bound is recomputed in the datasheet, section 7,
-       from the kit's overlap figures: 18.0 mm at slow_cold, 19.6 mm at the
-       low end of the overlap range.
-     - loop bench at 0 and 1 mA, slow_cold; the model's pole positions
-     - met on the loop bench: 100.8° (0 mA) and 111.5° (1 mA) at slow_cold;
-       the model's cubic is not yet run, because the model is not built
+     - W = 20 mm. The model recomputes the bound at every corner from the
+       kit's overlap figures (datasheet, section 8): 17.5 mm at slow_cold,
+       19.1 mm at the low end of the Miller figure, 35.9 mm with the compact
+       model's overlap.
+     - loop bench at 0 and 1 mA, slow_cold; the model bench's Eq. 26 bounds
+       and the cubic at 0 and 1 mA at every corner
+     - met on the loop bench: 100.8° (0 mA) and 111.5° (1 mA) at slow_cold.
+       The paper's cubic asks for 31 to 176 mm, which the loop bench
+       contradicts; listed as pending (plan_eq26_cubic)
    * - R3
      - A diode across the mirror output costs 11 to 15 mV of systematic
        error, and a resistor to vdd latches the output high.
@@ -61,9 +64,11 @@ unless a row names another run.
      - medium
      - Cascoded stage 2 sink and cascoded branch B output keep the gate's
        resistance high.
-     - dc bench, load regulation over 0 to 50 mA at every corner
+     - dc bench, load regulation over 0 to 50 mA at every corner; the
+       model's static error budget
      - met: 1.09 mV (slow_cold), 1.51 mV (tt), 2.90 mV (fast_hot), from the
-       dc bench without mismatch, extracted core
+       dc bench without mismatch, extracted core; the model's budget gives
+       the same three figures
    * - R5
      - The 50 to 1 mA edge overshoots by about 150 mV at fast_hot, because
        the gate must rise quickly while the pass device is in weak inversion.
@@ -97,8 +102,10 @@ unless a row names another run.
      - low
      - The transconductance F is kept at 0.15 to 0.3 mS; the feedforward
        ripple path is left to a later release.
-     - psrr bench at every corner
-     - met: 31.7 dB (fast_hot) to 33.6 dB at 100 kHz
+     - psrr bench at every corner; the model's PSRR with and without
+       branch B's supply feed
+     - met: 31.7 dB (fast_hot) to 33.6 dB at 100 kHz; the feed costs 10 to
+       13 dB there (model bench)
    * - C1
      - Between 0 and 1 mA the replica steers the bleeder off. A steep,
        comparator-like turn-off makes gate, replica and bleeder a second,
@@ -209,5 +216,5 @@ unless a row names another run.
        a layout fault); ``signoff run signoff/ldo.toml``, every row
      - met: DRC 0 errors, LVS match, 589 fF of wiring, input offset 7.07 mV
        worst (limit 10.5 mV), both faults caught; every locked row of the
-       regulator is met on the extracted core except the model's noise row,
-       which waits for the model
+       regulator is met on the extracted core, the model's noise row
+       included (0.00003 dB at worst)
