@@ -12,6 +12,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
+from known import two_pole_answer  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 
@@ -24,16 +25,6 @@ def two_pole(gain, f1, f2, points=4000):
     freq = np.logspace(0, 10, points)
     t = gain / ((1 + 1j * freq / f1) * (1 + 1j * freq / f2))
     return freq, t
-
-
-def two_pole_answer(gain, f1, f2):
-    # |T| = 1 gives a quadratic in f^2
-    a = 1 / (f1 * f1 * f2 * f2)
-    b = 1 / (f1 * f1) + 1 / (f2 * f2)
-    c = 1 - gain * gain
-    ugf = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
-    margin = 180 - math.degrees(math.atan(ugf / f1) + math.atan(ugf / f2))
-    return margin, ugf
 
 
 # ------------------------------------------------------------------------------

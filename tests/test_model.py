@@ -16,6 +16,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
 import measure  # noqa: E402
+from known import two_pole_answer  # noqa: E402
 import model_params  # noqa: E402
 from model import equations  # noqa: E402
 
@@ -36,16 +37,6 @@ def two_pole(gain, f1, f2, points_per_decade=100):
                                                            [1 / (2 * math.pi * f2), 1]))
     freq = np.logspace(0, 10, 10 * points_per_decade + 1)
     return freq, transfer(2j * math.pi * freq)
-
-
-def two_pole_answer(gain, f1, f2):
-    # |T| = 1 is a quadratic in f^2
-    a = 1 / (f1 * f1 * f2 * f2)
-    b = 1 / (f1 * f1) + 1 / (f2 * f2)
-    c = 1 - gain * gain
-    ugf = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
-    margin = 180 - math.degrees(math.atan(ugf / f1) + math.atan(ugf / f2))
-    return margin, ugf
 
 
 def first_order_supply(h0, fz, points_per_decade=100):
