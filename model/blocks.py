@@ -885,6 +885,9 @@ def _check_resistor_noise(devices, prefix, label):
         raise BlockError(f"{label} resistors make no thermal noise in .noise: {silent[0]}")
 
 
+NOISE_GROUPS = ("core", "bias", "vref", "divider", "pass")
+
+
 def noise_group(name):
     """Block of the model that a device of the noise decks belongs to."""
     core, passtag, divider = NOISE_TAGS["core"], NOISE_TAGS["pass"], NOISE_TAGS["divider"]

@@ -7,13 +7,11 @@ import sys
 
 import numpy as np
 
-from model.blocks import LOADS, NOISE_LOAD, noise_group
+from model.blocks import LOADS, NOISE_GROUPS, NOISE_LOAD, noise_group
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
-
-NOISE_GROUPS = ("core", "bias", "vref", "divider", "pass")
 
 
 # ------------------------------------------------------------------------------

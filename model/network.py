@@ -8,14 +8,13 @@ import sys
 
 import numpy as np
 
-from model.blocks import (LOADS, LOW_FREQ, NOISE_LOAD, SUPPLY_RANGE, VOUT_TARGET,
+from model.blocks import (LOADS, LOW_FREQ, NOISE_GROUPS, NOISE_LOAD, SUPPLY_RANGE, VOUT_TARGET,
                           branch_transfer, first_stage)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
 
-NOISE_GROUPS = ("core", "bias", "vref", "divider", "pass")
 PSRR_FREQS   = {"psrr_100k_db": 100e3, "psrr_1k_db": 1e3}
 
 TOP_KEYS  = ("beta", "r_fb1", "r_fb2", "c_l", "r_c_a", "r_c_b", "c_c_a", "c_c_b",
