@@ -65,6 +65,16 @@ def has_bench(config, name):
     return any(bench["name"] == name for bench in read_toml(config).get("bench", []))
 
 
+def missing_model(args, columns, rows, failures, lines):
+    """A record's row, failure and header line for a configuration without the model bench."""
+    reason = f"{args.config} has no model bench"
+    row = dict.fromkeys(columns, "")
+    row.update(source="model", netlist="model", note=f"not run: {reason}")
+    rows.append(row)
+    failures.append(f"model: {reason}")
+    lines.append(f"model: not run, {reason}")
+
+
 # ------------------------------------------------------------------------------
 # Running signoff sim
 # ------------------------------------------------------------------------------
@@ -321,11 +331,7 @@ def record_psrr(args):
     if "model" not in args.sources:
         lines.append("model: not requested")
     elif not has_bench(args.config, "model"):
-        reason = f"{args.config} has no model bench"
-        rows.append({"source": "model", "netlist": "model", "corner": "", "iload_ma": "",
-                     "freq_hz": "", "psrr_db": "", "note": f"not run: {reason}"})
-        failures.append(f"model: {reason}")
-        lines.append(f"model: not run, {reason}")
+        missing_model(args, PSRR_COLUMNS, rows, failures, lines)
     else:
         command, noted, part, failed = psrr_model(args)
         rows += part
@@ -494,11 +500,7 @@ def record_mismatch(args):
     if "model" not in args.sources:
         lines.append("model: not requested")
     elif not has_bench(args.config, "model"):
-        reason = f"{args.config} has no model bench"
-        rows.append({"source": "model", "netlist": "model", "corner": "", "vdd": "", "sample": "",
-                     "vout_error_pct": "", "note": f"not run: {reason}"})
-        failures.append(f"model: {reason}")
-        lines.append(f"model: not run, {reason}")
+        missing_model(args, MISMATCH_COLUMNS, rows, failures, lines)
     else:
         ran, noted, part, failed = mismatch_source(args, "model", "model", {"": "static_1.0"},
                                                    ["--at", "static=1"], "command.log")
