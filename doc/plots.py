@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# plots.py  ·  datasheet plots from the benches and records
+# plots.py  ·  datasheet plots from the benches
 # ==============================================================================
 import argparse
-import csv
 import os
 import subprocess
 import sys
@@ -22,7 +21,6 @@ CONFIG = "signoff/ldo.toml"
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 LOADS = {"0.0": "0 mA", "0.001": "1 mA", "0.05": "50 mA"}
 STYLES = {"tt": "-", "slow_cold": "--", "fast_hot": ":"}
-COLOURS = {"tt": "tab:blue", "slow_cold": "tab:orange", "fast_hot": "tab:green"}
 DPI = 90
 
 
@@ -54,37 +52,6 @@ def load(path, columns):
     if data.shape[1] < columns or len(data) < 3:
         raise PlotError(f"{path} holds {data.shape} values, needs {columns} columns")
     return data
-
-
-def read_record(name):
-    """Rows of a record's CSV and its comment lines."""
-    path = os.path.join(ROOT, "doc", name)
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error}") from error
-    comments = [line[2:] for line in lines if line.startswith("#")]
-    rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
-    if not rows:
-        raise PlotError(f"{path} holds no rows")
-    return rows, comments
-
-
-def comment(comments, key):
-    for line in comments:
-        if line.startswith(key + ": "):
-            return line[len(key) + 2:]
-    raise PlotError(f"record has no '{key}' line")
-
-
-def limit(comments):
-    """The specification's limit that a record states on its 'limit' line."""
-    words = comment(comments, "limit").split("the specification's ", 1)
-    try:
-        return float(words[1].split()[0])
-    except (IndexError, ValueError) as error:
-        raise PlotError("record's limit line gives no number") from error
 
 
 def finish(figure, name):
@@ -156,62 +123,6 @@ def load_step(options):
 
 
 # ------------------------------------------------------------------------------
-# Supply rejection
-# ------------------------------------------------------------------------------
-
-def psrr(options):
-    rows, comments = read_record("psrr_record.csv")
-    date = comment(comments, "date")
-    figure, (left, right) = plt.subplots(1, 2, figsize=(7, 4))
-    sources = {"transistors": ("-", "extracted core (psrr bench)"), "model": ("--", "model (model bench)")}
-    drawn = set()
-    misses = []
-    for corner in CORNERS:
-        for source, (style, label) in sources.items():
-            chosen = [r for r in rows if r["source"] == source and r["corner"] == corner and r["psrr_db"]]
-            if not chosen:
-                continue
-            drawn.add(label)
-            curve = np.array([(float(r["freq_hz"]), float(r["psrr_db"])) for r in chosen
-                              if float(r["iload_ma"]) == 10])
-            if len(curve):
-                left.semilogx(curve[:, 0], curve[:, 1], style, color=COLOURS[corner], linewidth=1,
-                              label=f"{corner}, {label.split(' (')[0]}")
-            levels = sorted({float(r["iload_ma"]) for r in chosen})
-            at_100k = []
-            for level in levels:
-                points = np.array(sorted((float(r["freq_hz"]), float(r["psrr_db"])) for r in chosen
-                                         if float(r["iload_ma"]) == level))
-                at_100k.append(np.interp(5.0, np.log10(points[:, 0]), points[:, 1]))
-                if level == 10 and at_100k[-1] < limit(comments):
-                    misses.append(f"{corner}, {label}: {at_100k[-1]:.1f} dB")
-            right.semilogx([max(level, 0.03) for level in levels], at_100k, style, color=COLOURS[corner],
-                           marker="o", markersize=3, linewidth=1)
-    if not drawn:
-        raise PlotError("the PSRR record holds no curve")
-    minimum = limit(comments)
-    left.plot(1e5, minimum, "rv", markersize=5, label=f"the specification's {minimum:g} dB")
-    right.axhline(minimum, color="red", linewidth=0.8)
-    right.text(0.04, minimum + 0.3, f"the specification's {minimum:g} dB at 100 kHz and 10 mA",
-               fontsize=6, color="red")
-    left.set_title("10 mA load", fontsize=8)
-    right.set_title("at 100 kHz; 0 mA drawn at 0.03 mA", fontsize=8)
-    left.set_xlabel("frequency (Hz)", fontsize=8)
-    right.set_xlabel("load (mA)", fontsize=8)
-    left.set_ylabel("PSRR (dB)", fontsize=8)
-    left.set_xlim(10, 1e8)
-    for axis in (left, right):
-        axis.tick_params(labelsize=7)
-        axis.grid(True, which="both", alpha=0.3)
-    left.legend(fontsize=6)
-    if misses:
-        right.text(0.04, 0.05, "missed the specification's limit:\n" + "\n".join(misses),
-                   transform=right.transAxes, fontsize=6, color="red")
-    figure.suptitle(f"Supply rejection, {' and '.join(sorted(drawn))}, record of {date}", fontsize=9)
-    finish(figure, "psrr.png")
-
-
-# ------------------------------------------------------------------------------
 # Output noise
 # ------------------------------------------------------------------------------
 
@@ -244,49 +155,10 @@ def noise(options):
 
 
 # ------------------------------------------------------------------------------
-# Output error over mismatch
-# ------------------------------------------------------------------------------
-
-def mismatch(options):
-    rows, comments = read_record("mismatch_record.csv")
-    date = comment(comments, "date")
-    maximum = limit(comments)
-    figure, axes = plt.subplots(1, 3, figsize=(7, 4), sharey=True)
-    sources = {"transistors": ("tab:blue", "extracted core (dc bench)"), "model": ("tab:orange", "model (model bench)")}
-    drawn = set()
-    bins = np.linspace(0, 1.05 * max([maximum] + [float(r["vout_error_pct"]) for r in rows
-                                                  if r["vout_error_pct"]]), 31)
-    for axis, corner in zip(axes, CORNERS):
-        for source, (colour, label) in sources.items():
-            # each sample's worst over the supplies, left out where one of its runs failed
-            by_sample = {}
-            for r in rows:
-                if r["source"] == source and r["corner"] == corner and r["sample"]:
-                    by_sample.setdefault(r["sample"], []).append(r["vout_error_pct"])
-            worst = {k: max(map(float, v)) for k, v in by_sample.items() if all(v)}
-            if worst:
-                drawn.add(label)
-                axis.hist(list(worst.values()), bins=bins, color=colour, alpha=0.6,
-                          label=f"{label.split(' (')[0]}, {len(worst)} samples")
-        axis.axvline(maximum, color="red", linewidth=0.8)
-        axis.set_title(corner, fontsize=8)
-        axis.set_xlabel("worst |VOUT - 1.2 V| (%)", fontsize=8)
-        axis.tick_params(labelsize=7)
-        axis.grid(True, alpha=0.3)
-        axis.legend(fontsize=6)
-    if not drawn:
-        raise PlotError("the mismatch record holds no sample")
-    axes[0].set_ylabel("samples", fontsize=8)
-    figure.suptitle(f"Output error over mismatch, 0 to 50 mA: {' and '.join(sorted(drawn))}\n"
-                    f"record of {date}", fontsize=9)
-    finish(figure, "mismatch.png")
-
-
-# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
-PLOTS = {"loop_gain": loop_gain, "load_step": load_step, "psrr": psrr, "noise": noise, "mismatch": mismatch}
+PLOTS = {"loop_gain": loop_gain, "load_step": load_step, "noise": noise}
 
 
 def main(argv):

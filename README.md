@@ -189,11 +189,11 @@ The static error of each mismatch sample is taken from the block decks: the offs
 
 Random offset dominates with mismatch. Over 100 fixed-seed samples at each corner, the worst output error over 0 to 50 mA and the three supplies reaches 1.60 % at tt, 1.45 % at slow_cold and 1.90 % at fast_hot (dc bench, extracted core), against the specification's 2 %. The model's static error over 100 samples gives 1.52, 1.37 and 1.82 % and follows the transistors sample by sample. The record is `doc/mismatch_record.csv`, made by `make record-mismatch` on 2026-12-24 with the model bench as it stood before the lumped network was added, whose static budget has not changed since.
 
-![Output error over mismatch](doc/mismatch.png)
+![Output error over mismatch](doc/mismatch_record.png)
 
 Supply rejection at 100 kHz lies between 31.6 and 33.7 dB at every corner and load from 0 to 50 mA (psrr bench, extracted core), and the model's is within 0.1 dB of it. The record is `doc/psrr_record.csv`, made by `make record-psrr` on 2026-12-24. Its model curves come from the block composition of that day's model bench.
 
-![Supply rejection against frequency and load](doc/psrr.png)
+![Supply rejection against frequency and load](doc/psrr_record.png)
 
 ### 6.4 The paper's closed forms
 
@@ -240,6 +240,6 @@ make test
 
 One bench at one corner is run with `make sim BENCH=loop CORNER=slow_cold`. The benches are function, dc, dropout, loop, load_step, startup, startup_ramp, psrr, iq, changeover and model, and the corners tt, slow_cold and fast_hot. The core's own bench, core_offset, runs with `signoff sim signoff/ldo_core.toml core_offset --corner tt`. Every bench that simulates the core needs `build/gds/ldo_core.gds`, which `make layout` builds.
 
-The long records and the plots are make targets outside CI. `make record-psrr` runs the psrr bench at nine loads and the model at every corner (under a minute on 3 cores), and `make record-mismatch` runs the dc bench and the model's static budget on 100 fixed-seed samples at every corner (24 minutes on 3 cores). Each writes a CSV and a PNG into `doc/` that name the command and the date, and keeps a failed run as a row with its reason. `make plots` draws the datasheet's plots from the benches and the records.
+The long records and the plots are make targets outside CI. `make record-psrr` runs the psrr bench at nine loads and the model at every corner (under a minute on 3 cores), and `make record-mismatch` runs the dc bench and the model's static budget on 100 fixed-seed samples at every corner (24 minutes on 3 cores). Each writes a CSV and a PNG into `doc/` that name the command and the date, and keeps a failed run as a row with its reason. `make plots` draws the loop-gain, load-step and noise plots from the loop, load_step and model benches. The records' own PNGs are the datasheet's plots of supply rejection and of output error over mismatch.
 
 The Python model, measurements and layout scripts need numpy, scipy, control, pytest and klayout, which `make setup` installs from `requirements.txt`; the plots also need matplotlib. ngspice 45 with the IHP SG13G2 models and KLayout PCells under `$PDK_ROOT` is expected on the machine.
