@@ -4,7 +4,6 @@
 # ==============================================================================
 import argparse
 import os
-import subprocess
 import sys
 
 import matplotlib
@@ -14,8 +13,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
+from model import records  # noqa: E402
 
 CONFIG = "signoff/ldo.toml"
 CORNERS = ["tt", "slow_cold", "fast_hot"]
@@ -31,16 +32,12 @@ class PlotError(RuntimeError):
 def simulate(bench, corner, options, extra=()):
     """Run one bench at one corner into its own folder; returns the bench's run folders."""
     out = os.path.join(options.runs, "plots", f"{bench}-{corner}")
-    command = ["signoff", "sim", options.config, bench, "--corner", corner, "--samples", "0",
-               "-j", str(options.jobs), "--out", out, *extra]
-    os.makedirs(os.path.dirname(out), exist_ok=True)
-    with open(out + ".log", "w") as log:
-        status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
+    command, status = records.simulate(options, bench, out, [corner], ("--samples", "0", *extra))
 
     # signoff sim also exits non-zero for a row that is missed, such as a pending stretch row, so the
     # status is reported and each run's data file is what must be present
     if status != 0:
-        print(f"plots.py: {' '.join(command)} exited {status}, see {out}.log", file=sys.stderr)
+        print(f"plots.py: {command} exited {status}, see {out}.log", file=sys.stderr)
     return os.path.join(out, "spec", bench)
 
 
