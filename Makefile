@@ -27,7 +27,7 @@ setup:
 # One bench at one corner
 # ------------------------------------------------------------------------------
 
-sim:
+sim: layout
 	@case " $(BENCHES) " in *" $(BENCH) "*) ;; \
 	  *) echo "unknown bench '$(BENCH)'; choose one of: $(BENCHES)" >&2; exit 2;; esac
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
@@ -35,7 +35,7 @@ sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Whole regulator at the typical corner, every bench
-typical: setup
+typical: setup layout
 	@for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done

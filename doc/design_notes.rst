@@ -432,6 +432,16 @@ kit's PCell library writes its preprocessed modules under fixed names in the
 temp folder and deletes them after use. The second build found its file
 gone. The layout script now gives the library a temp folder of its own.
 
+5.4 First command on a fresh clone
+-----------------------------------
+
+``make typical``, the first command of the datasheet's use section, stopped on
+a fresh clone at its first bench, because every bench reads the core's
+extraction and only the plot, record and test targets drew the core.
+``make sim`` stopped in the same way. Both targets now run ``make layout``
+first, which takes under a second, and ``make typical`` ran through every
+bench on a fresh clone with an empty HOME.
+
 6 Layout
 ========
 

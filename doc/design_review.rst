@@ -8,7 +8,8 @@ bidwell-regulator design review
 The plan was reviewed before design work by reading and hand calculation, and
 again later by a second reading of the plan against the specification. The
 built regulator was then reviewed by simulation of its schematic netlists
-(findings R9 to R14). Each failing case is given below with its fix and the
+(findings R9 to R14), and a fresh clone was set up with the datasheet's own
+commands (finding U1). Each failing case is given below with its fix and the
 run that now covers it. Figures come from the sign-off run of 2026-12-24
 (``signoff run signoff/ldo.toml``), in which ldo_core is simulated from the
 netlist extracted from its layout and the other cells from their schematics,
@@ -218,3 +219,13 @@ unless a row names another run.
        worst (limit 10.5 mV), both faults caught; every locked row of the
        regulator is met on the extracted core, the model's noise row
        included (0.00003 dB at worst)
+   * - U1
+     - ``make typical``, the datasheet's first command, stops on a fresh
+       clone at its first bench, because the benches read the core's
+       extraction and no target that runs a bench draws the core first.
+     - medium
+     - ``make typical`` and ``make sim`` run ``make layout`` first, as the
+       plot, record and test targets already did.
+     - ``make typical`` on a fresh clone with an empty HOME, then
+       ``.ci/run`` on another
+     - met: every bench ran at tt in 2 min 22 s

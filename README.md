@@ -231,14 +231,14 @@ The light-load bleeder of the pass block (section 5) has no counterpart in the p
 
 `signoff` is a tool this project needs. It is installed on the project's machines and is not part of this repository. Only a last line of `SIGNOFF PASS` from it is signed off. `SIGNOFF OPEN` would mean that everything that fails is on the pending list. Both configurations end in `SIGNOFF PASS`.
 
-Two commands do all the set-up on a fresh machine. The first runs the whole regulator at the typical corner, bench by bench, and prints its figures. The second is the test command. It runs the measurement and rule-script tests, draws the core, checks the own layout rules on it, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` (the regulator with the core extracted and the model, then the core alone). On the 8-core CI machine a run of `.ci/run` from a clean clone took 5 min 2 s on 2026-12-24.
+Two commands do all the set-up on a fresh machine. The first draws the core and runs the whole regulator at the typical corner, bench by bench, and prints its figures. The second is the test command. It runs the measurement and rule-script tests, draws the core, checks the own layout rules on it, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` (the regulator with the core extracted and the model, then the core alone). On the 8-core CI machine, in a fresh clone with an empty HOME on 2026-12-25, `make typical` took 2 min 22 s.
 
 ```
 make typical
 make test
 ```
 
-One bench at one corner is run with `make sim BENCH=loop CORNER=slow_cold`. The benches are function, dc, dropout, loop, load_step, startup, startup_ramp, psrr, iq, changeover and model, and the corners tt, slow_cold and fast_hot. The core's own bench, core_offset, runs with `signoff sim signoff/ldo_core.toml core_offset --corner tt`. Every bench that simulates the core needs `build/gds/ldo_core.gds`, which `make layout` builds.
+One bench at one corner is run with `make sim BENCH=loop CORNER=slow_cold`. The benches are function, dc, dropout, loop, load_step, startup, startup_ramp, psrr, iq, changeover and model, and the corners tt, slow_cold and fast_hot. The core's own bench, core_offset, runs with `signoff sim signoff/ldo_core.toml core_offset --corner tt`. Every bench that simulates the core reads its extraction from `build/gds/ldo_core.gds`. `make sim`, `make typical`, the plots and the records draw it first with `make layout`, which takes under a second, while `signoff sim` called directly needs `make layout` to have run once.
 
 The long records and the plots are make targets outside CI. `make record-psrr` runs the psrr bench at nine loads and the model at every corner (under a minute on 3 cores), and `make record-mismatch` runs the dc bench and the model's static budget on 100 fixed-seed samples at every corner (24 minutes on 3 cores). Each writes a CSV and a PNG into `doc/` that name the command and the date, and keeps a failed run as a row with its reason. `make plots` draws the loop-gain, load-step and noise plots from the loop, load_step and model benches. The records' own PNGs are the datasheet's plots of supply rejection and of output error over mismatch.
 
