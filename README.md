@@ -231,7 +231,7 @@ The light-load bleeder of the pass block (section 5) has no counterpart in the p
 
 `signoff` is a tool this project needs. It is installed on the project's machines and is not part of this repository. Only a last line of `SIGNOFF PASS` from it is signed off. `SIGNOFF OPEN` would mean that everything that fails is on the pending list. Both configurations end in `SIGNOFF PASS`.
 
-Two commands do all the set-up on a fresh machine. The first draws the core and runs the whole regulator at the typical corner, bench by bench, and prints its figures. The second is the test command. It runs the measurement and rule-script tests, draws the core, checks the own layout rules on it, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` (the regulator with the core extracted and the model, then the core alone). On the 8-core CI machine, in a fresh clone with an empty HOME on 2026-12-25, `make typical` took 2 min 22 s.
+Two commands do all the set-up on a fresh machine. The first draws the core and runs the whole regulator at the typical corner, bench by bench, and prints its figures. The second is the test command. It runs the measurement and rule-script tests, draws the core, checks the own layout rules on it, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` (the regulator with the core extracted and the model, then the core alone). On the 8-core CI machine, in a fresh clone with an empty HOME on 2026-12-25, `make typical` took 2 min 22 s and `.ci/run`, which calls `make test`, 3 min 30 s.
 
 ```
 make typical
