@@ -228,4 +228,5 @@ unless a row names another run.
        plot, record and test targets already did.
      - ``make typical`` on a fresh clone with an empty HOME, then
        ``.ci/run`` on another
-     - met: every bench ran at tt in 2 min 22 s
+     - met: every bench ran at tt in 2 min 22 s, and ``.ci/run`` passed in
+       3 min 30 s with both configurations in SIGNOFF PASS
