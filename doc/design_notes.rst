@@ -494,9 +494,12 @@ with the loop bench to 0.2 degrees, because it is the same linear circuit cut
 at its ports. It showed that the block decks are right, but it took no gain,
 gm or capacitance as a parameter. The model is now a lumped network of the
 mapping's scalars (``model/network.py``), and the composition stays beside it
-as a check of the decks (``model/composition.py``). The lumped network agrees
+as a check of the decks (``model/composition.py``). The lumped network agreed
 with .noise within 0.00003 dB at 10 kHz and 0.6 dB up to 10 MHz, and reads 1
-to 4 degrees high in phase margin (model bench, extracted core).
+to 4 degrees high in phase margin (model bench, extracted core). Its noise was
+still the blocks' own .noise spectra referred through the network, so that
+agreement tested the network's gains and no noise equation; section 7.6
+replaces it.
 
 7.2 The paper's closed forms do not carry over
 ----------------------------------------------
@@ -539,3 +542,53 @@ capacitance at n1 with the extracted wiring (63 fF).
 A save line listing every operating-point vector of the block deck made
 ngspice stop with only "too many args". The bench now saves in several lines
 and treats that message as a failed run.
+
+
+7.6 Output noise from device equations
+--------------------------------------
+
+The model's noise was the blocks' .noise spectra referred through its
+network, so model_noise_agreement read 0.00003 dB and tested no noise
+equation. ``model/noise.py`` now predicts it: 4kT·γ·gm and K(f)·gm²/(W·L) for
+each MOS at its operating point, 4kT/R for each resistor, each referred
+through the model's gains. γ and K(f) of each type come from one 4/0.5 µm
+unit at 2 µA, run by the model bench at each corner. The block spectra are
+printed beside it as a cross-check. Model bench, ``signoff sim
+signoff/ldo.toml model --corner CORNER`` on 2026-12-25, extracted core:
+199.6, 178.2 and 232.4 nV/√Hz predicted against 199.1, 178.2 and 231.1 from
+ngspice at tt, slow_cold and fast_hot (0.021, 0.002 and 0.051 dB).
+
+Failures met on the way:
+
+- The first prediction read 602.7 nV/√Hz at tt, 9.6 dB high, with the bias
+  cell's nbias diode at 568 nV/√Hz against 0.37 from ngspice. The nbias line
+  also feeds the pass block's reference sink, whose path ends at vout, and
+  its transfer (a current into vout, through the bleeder's gain near 50) was
+  added to the gate-side paths of branches A and B as if it were a current
+  into the gate. Fix: that path goes through the output impedance to vout
+  and is brought back to the gate's port before the sum. Branch A's path
+  (through the pbias leg) and branch B's then cancel, as in ngspice, and the
+  nbias diode reads 0.33 nV/√Hz.
+- At slow_cold the bench stopped on a negative gm: an extracted dummy PMOS
+  with every terminal on vdd reports gm = -7.4e-144 S. A gm or gds between
+  -1e-15 S and zero is now read as zero; anything below still fails.
+- The sense node of the pass block was first taken at the sense diode's
+  1/gm. At 10 mA the bleeder is off and the node is held by the other
+  devices' gds, so the devices at that node read 110 to 134 dB above ngspice
+  at tt; the node's conductance now includes every gds on it.
+
+What the equations leave out, with its size at 10 kHz:
+
+- PSP's flicker coefficient depends on length and inversion. One unit's K
+  reads branch B's 8/0.6 µm devices at 0.5 µA per finger 1.3 dB high and the
+  10/2 µm input devices 0.2 to 0.5 dB low.
+- The kit's rhigh makes flicker noise beside its thermal noise (8.6 nV/√Hz of
+  the top unit's 26.1 at slow_cold). The divider reads 0.5 to 0.7 dB low.
+- The bias cell's resistors, the en resistor, the extraction's floating-node
+  resistors and the capacitors' series resistance get no noise in the model;
+  ngspice finds 0.006 to 0.029 nV/√Hz in them.
+- The pass block's devices make 0.06 nV/√Hz or less in ngspice. The pass
+  device reads 10 to 11 dB low and the bleeder within 5 dB. The reference,
+  replica and sense devices, which reach vout in ngspice through paths the
+  model leaves out (such as the replica's gate capacitance to the pass
+  gate), read 5 to 196 dB low, at 0.0003 nV/√Hz or less in ngspice.

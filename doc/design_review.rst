@@ -8,8 +8,8 @@ bidwell-regulator design review
 The plan was reviewed before design work by reading and hand calculation, and
 again later by a second reading of the plan against the specification. The
 built regulator was then reviewed by simulation of its schematic netlists
-(findings R9 to R14), and a fresh clone was set up with the datasheet's own
-commands (finding U1). Each failing case is given below with its fix and the
+(findings R9 to R14 and R19), and a fresh clone was set up with the
+datasheet's own commands (finding U1). Each failing case is given below with its fix and the
 run that now covers it. Figures come from the sign-off run of 2026-12-24
 (``signoff run signoff/ldo.toml``), in which ldo_core is simulated from the
 netlist extracted from its layout and the other cells from their schematics,
@@ -218,7 +218,7 @@ unless a row names another run.
      - met: DRC 0 errors, LVS match, 589 fF of wiring, input offset 7.07 mV
        worst (limit 10.5 mV), both faults caught; every locked row of the
        regulator is met on the extracted core, the model's noise row
-       included (0.00003 dB at worst)
+       included (0.051 dB at worst, model bench of 2026-12-25, row R19)
    * - U1
      - ``make typical``, the datasheet's first command, stops on a fresh
        clone at its first bench, because the benches read the core's
@@ -230,3 +230,20 @@ unless a row names another run.
        ``.ci/run`` on another
      - met: every bench ran at tt in 2 min 22 s, and ``.ci/run`` passed in
        3 min 30 s with both configurations in SIGNOFF PASS
+   * - R19
+     - The model's output noise is the blocks' own .noise spectra referred
+       through its network, so model_noise_agreement (0.00003 dB) tests no
+       noise equation.
+     - medium
+     - ``model/noise.py`` predicts the noise from device equations: 4kT·γ·gm
+       and K(f)·gm²/(W·L) for each MOS at its operating point, with γ and
+       K(f) from one 4/0.5 µm unit of each type, and 4kT/R for each
+       resistor, referred through the model's own gains. The block spectra
+       stay as a printed cross-check.
+     - model bench, ``signoff sim signoff/ldo.toml model --corner CORNER``
+       at each corner on 2026-12-25, extracted core (model_noise_agreement);
+       tests/test_noise.py
+     - met: prediction 199.6, 178.2 and 232.4 nV/√Hz against ngspice 199.1,
+       178.2 and 231.1 nV/√Hz at tt, slow_cold and fast_hot, differences
+       0.021, 0.002 and 0.051 dB; largest contributor at tt the branch B
+       mirror diode, 84.4 against 82.4 nV/√Hz

@@ -140,14 +140,15 @@ def noise(options):
         if name not in needed:
             axis.loglog(freq, table[name] * 1e9, linewidth=0.7, alpha=0.7, label=name.removesuffix("_v_rthz"))
     axis.loglog(freq, table["ngspice_v_rthz"] * 1e9, "k-", linewidth=2, label="ngspice .noise")
-    axis.loglog(freq, table["model_v_rthz"] * 1e9, "r--", linewidth=1.5, label="model")
+    axis.loglog(freq, table["model_v_rthz"] * 1e9, "r--", linewidth=1.5, label="model, device equations")
     axis.set_xlabel("frequency (Hz)", fontsize=8)
     axis.set_ylabel("output noise (nV/rtHz)", fontsize=8)
     axis.tick_params(labelsize=7)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=6, ncol=2)
-    axis.set_title("Output noise density at 10 mA, tt: model and its contributors against ngspice .noise\n"
-                   "of the regulator with the extracted core, model bench", fontsize=9)
+    axis.set_title("Output noise density at 10 mA, tt: the model's prediction from device equations, its groups\n"
+                   "and the block spectra (blocks) against ngspice .noise of the regulator, extracted core, model bench",
+                   fontsize=8)
     finish(figure, "noise.png")
 
 

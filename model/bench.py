@@ -15,11 +15,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from model import blocks, composition, equations, network  # noqa: E402
+from model import blocks, composition, equations, network, noise  # noqa: E402
 from model.blocks import LOADS, NOISE_LOAD  # noqa: E402
 import measure  # noqa: E402
 
-NOISE_FREQ = 10e3
+# contributors printed with ngspice's figure beside each
+TOP = 5
 
 
 def figure(name, value):
@@ -85,34 +86,63 @@ def print_psrr(measurement):
     np.savetxt(path, table, delimiter=",", header=",".join(columns), comments="", fmt="%.6g")
 
 
-def noise_point(freq):
-    index = int(np.argmin(np.abs(np.log(freq / NOISE_FREQ))))
-    if abs(freq[index] / NOISE_FREQ - 1) > 1e-6:
-        raise blocks.BlockError("noise sweep has no point at 10 kHz")
-    return index
+def ngspice_density(devices, names):
+    """ngspice's output noise of some devices of the whole regulator's run."""
+    missing = [name for name in names if name not in devices]
+    if missing:
+        raise blocks.BlockError(f"the regulator's noise run lists no {missing[0]}")
+    return np.sqrt(sum(devices[name] ** 2 for name in names))
 
 
 def print_noise(measurement):
-    freq, model, shares = network.output_noise(measurement.params)
-    blocks_freq, composed, _ = composition.output_noise(measurement)
-    ngspice = measurement.noise["regulator"]["total"]
-    for name, other in (("regulator", measurement.noise["regulator"]["freq"]),
-                        ("composed", blocks_freq)):
+    params = measurement.params
+    freq, model, contributors = noise.predict(params)
+    regulator = measurement.noise["regulator"]
+    ngspice, devices = regulator["total"], regulator["devices"]
+    blocks_freq, from_blocks, _ = network.output_noise(params)
+    for name, other in (("regulator", regulator["freq"]), ("block", blocks_freq)):
         if len(other) != len(freq) or not np.allclose(other, freq):
-            raise blocks.BlockError(f"{name} noise sweep differs from the mapping's noise sweep")
-    index = noise_point(freq)
+            raise blocks.BlockError(f"{name} noise sweep differs from the unit devices' sweep")
+    index = noise.noise_index(freq)
+
+    # the prediction from device equations against ngspice .noise of the regulator
     figure("noise_model_nv", model[index] * 1e9)
     figure("noise_ngspice_nv", ngspice[index] * 1e9)
     figure("noise_error_db", abs(20 * math.log10(model[index] / ngspice[index])))
-    for group, density in shares.items():
+    groups = noise.group_densities(contributors)
+    for group, density in groups.items():
         figure(f"noise_{group}_nv", density[index] * 1e9)
-    figure("noise_blocks_nv", composed[index] * 1e9)
 
-    path = os.path.join(measurement.setting.folder, "noise.csv")
+    # cross-check: the blocks' own .noise spectra through the same network
+    figure("noise_blocks_nv", from_blocks[index] * 1e9)
+
+    # the largest contributors, each beside ngspice's figure for the same devices
+    measured = [ngspice_density(devices, entry["names"]) for entry in contributors]
+    for rank, (entry, density) in enumerate(zip(contributors[:TOP], measured), 1):
+        figure(f"noise_top{rank}_{entry['key']}_nv", entry["density"][index] * 1e9)
+        figure(f"noise_top{rank}_{entry['key']}_ngspice_nv", density[index] * 1e9)
+
+    # what ngspice finds in devices the model gives no noise
+    modelled = {name for entry in contributors for name in entry["names"]}
+    rest = [name for name in devices if name not in modelled]
+    if not set(noise.silent_names(params)) <= set(rest):
+        raise blocks.BlockError("a resistor without a path is also a contributor")
+    figure("noise_unmodelled_ngspice_nv", ngspice_density(devices, rest)[index] * 1e9)
+
+    folder = measurement.setting.folder
     columns = (["freq_hz", "model_v_rthz", "ngspice_v_rthz"]
-               + [f"{group}_v_rthz" for group in shares] + ["blocks_v_rthz"])
-    table = np.column_stack([freq, model, ngspice] + list(shares.values()) + [composed])
-    np.savetxt(path, table, delimiter=",", header=",".join(columns), comments="", fmt="%.6g")
+               + [f"{group}_v_rthz" for group in groups] + ["blocks_v_rthz"])
+    table = np.column_stack([freq, model, ngspice] + list(groups.values()) + [from_blocks])
+    np.savetxt(os.path.join(folder, "noise.csv"), table, delimiter=",", header=",".join(columns),
+               comments="", fmt="%.6g")
+    with open(os.path.join(folder, "noise_contributors.csv"), "w") as handle:
+        handle.write("rank,key,label,group,model_nv,ngspice_nv,difference_db\n")
+        for rank, (entry, density) in enumerate(zip(contributors, measured), 1):
+            predicted, simulated = entry["density"][index], density[index]
+            difference = (20 * math.log10(predicted / simulated)
+                          if predicted > 0 and simulated > 0 else float("nan"))
+            handle.write(f"{rank},{entry['key']},\"{entry['label']}\",{entry['group']},"
+                         f"{predicted * 1e9:.4g},{simulated * 1e9:.4g},{difference:.3g}\n")
 
 
 # ------------------------------------------------------------------------------

@@ -25,6 +25,11 @@ CAP_FREQ    = 100e3
 VOUT_TARGET  = 1.2
 SUPPLY_RANGE = (1.55, 1.95)
 
+# the benches' source resistors at the reference, bias and enable inputs
+VREF_RESISTOR  = 10e3
+IBIAS_RESISTOR = 20e6
+EN_RESISTOR    = 1e3
+
 # fb sweep of the static deck around each operating point
 STATIC_SPAN = 60e-3
 STATIC_STEP = 0.5e-3
@@ -222,6 +227,12 @@ def osdi_vector(instance, device, quantity):
     return f"@{osdi_name(instance, device)}[{quantity}]"
 
 
+def noise_name(instance, device):
+    """ngspice's name of a kit device's noise: the MOS model, or a resistor's r1."""
+    inner = "n" + device.model if device.model in MOS else "nr1"
+    return "n." + ".".join([instance] + device.path + [inner])
+
+
 # ------------------------------------------------------------------------------
 # Core and pass block topology
 # ------------------------------------------------------------------------------
@@ -252,6 +263,8 @@ class Topology:
                 raise BlockError(f"netlist has no subcircuit {cell}")
         self.core, self.probes = flatten(cells, "ldo_core")
         self.passblock, _ = flatten(cells, "ldo_pass")
+        self.bias, _ = flatten(cells, "ldo_bias")
+        self.divider, _ = flatten(cells, "ldo_divider")
 
         mos = [d for d in self.core if d.model in MOS]
         self.groups = {}
@@ -266,6 +279,11 @@ class Topology:
 
         self.rc_a = self._resistor_path("xcomp_da", "xcomp_ga")
         self.rc_b = self._resistor_path("xcomp_db", "xcomp_gb")
+        self.load_n1 = self._resistor_path("xea_n1", "xea_cm")
+        self.load_n2 = self._resistor_path("xea_n2", "xea_cm")
+        for net in ("xea_n2", "xea_cm"):
+            if net not in self.probes:
+                raise BlockError(f"core has no net {net}")
         self.cc_a = self._capacitors("xcomp_ga", "vout")
         self.cc_b = self._capacitors("xcomp_gb", "vout")
         self.wire_n1 = self._wire_capacitance("xea_n1")
@@ -286,10 +304,13 @@ class Topology:
         return f"{instance}.{self.probes[net]}"
 
     def _resistor_path(self, start, end):
+        """Resistors reached from start without passing through end."""
         resistors = [d for d in self.core if d.model in RESISTORS]
         reached, found, frontier = {start}, [], [start]
         while frontier:
             net = frontier.pop()
+            if net == end:
+                continue
             for device in resistors:
                 a, b = device.nodes[0], device.nodes[1]
                 if net in (a, b) and device not in found:
@@ -465,10 +486,10 @@ def bench_sources(setting, tag, reference=True):
     lines = []
     if reference:
         lines += [f"vvref{tag} vrefs{tag} 0 dc {{vref}} ac 0",
-                  f"rvref{tag} vrefs{tag} vref{tag} 10k"]
+                  f"rvref{tag} vrefs{tag} vref{tag} {VREF_RESISTOR:.6g}"]
     lines += [f"iibias{tag} vdd ibias{tag} {setting.ibias:.6g}",
-              f"ribias{tag} vdd ibias{tag} 20meg",
-              f"ren{tag} vdd en{tag} 1k"]
+              f"ribias{tag} vdd ibias{tag} {IBIAS_RESISTOR:.6g}",
+              f"ren{tag} vdd en{tag} {EN_RESISTOR:.6g}"]
     return lines
 
 
@@ -559,7 +580,8 @@ def control(lines):
 # ------------------------------------------------------------------------------
 
 LEVEL_NETS = {"fb": "fb", "gate": "gate", "da": "xcomp_da", "db": "xcomp_db",
-              "ga": "xcomp_ga", "gb": "xcomp_gb"}
+              "ga": "xcomp_ga", "gb": "xcomp_gb", "n1": "xea_n1", "n2": "xea_n2",
+              "cm": "xea_cm"}
 
 LOAD_STEP = 1e-3
 
@@ -635,12 +657,24 @@ def nodesets(level, tag, cells=None):
 CORE_OSDI = ("gm", "gds", "ids", "cgg", "cgsol", "cgdol", "cjd")
 PASS_OSDI = ("gm", "gds", "ids", "cgg", "cgs", "cgd", "cgb", "cgsol", "cgdol", "cjd")
 
+# every MOS of the core, its bias and the pass block at the noise load, for the noise model
+NOISE_OSDI = ("gm", "gds", "ids")
+
 EXCITATIONS = ("fb", "vout", "gate", "vdd")
 SAVE_PART   = 100
 
 
 def _core_devices(topology):
     return [device for devices in topology.groups.values() for device in devices]
+
+
+def noise_instances(topology):
+    """Each block's MOS at the noise load: (block, instance in the ac deck, devices)."""
+    index = LOADS.index(NOISE_LOAD)
+    return [(block, instance, [d for d in devices if d.model in MOS])
+            for block, instance, devices in (("core", f"xcc{index}", topology.core),
+                                              ("bias", f"xbc{index}", topology.bias),
+                                              ("pass", f"xpp{index}", topology.passblock))]
 
 
 def ac_deck(setting, topology, levels):
@@ -663,6 +697,9 @@ def ac_deck(setting, topology, levels):
         for device in [topology.pass_device] + topology.bleeder:
             op_vectors += [osdi_vector("xp" + passtag, device, q) for q in PASS_OSDI]
 
+    for _, instance, devices in noise_instances(topology):
+        op_vectors += [osdi_vector(instance, device, q) for device in devices for q in NOISE_OSDI]
+
     typical = levels[NOISE_LOAD]
     body += divider_block("d", typical)
     body += divider_port("f", typical)
@@ -671,12 +708,15 @@ def ac_deck(setting, topology, levels):
     body += passive_alone("rb", topology.rc_b, "xcomp_db", "xcomp_gb", typical["db"], typical["gb"])
     body += passive_alone("ca", topology.cc_a, "xcomp_ga", "vout", typical["ga"], typical["vout"])
     body += passive_alone("cb", topology.cc_b, "xcomp_gb", "vout", typical["gb"], typical["vout"])
+    body += passive_alone("l1", topology.load_n1, "xea_n1", "xea_cm", typical["n1"], typical["cm"])
+    body += passive_alone("l2", topology.load_n2, "xea_n2", "xea_cm", typical["n2"], typical["cm"])
     sources["vout"] += ["vvod", "vvoo"]
     sources["fb"].append("vfbf")
-    ac_vectors += ["i(vvod)", "v(fbd)", "i(vfbf)", "i(vvoo)", "i(vara)", "i(varb)", "i(vaca)", "i(vacb)"]
+    ac_vectors += ["i(vvod)", "v(fbd)", "i(vfbf)", "i(vvoo)", "i(vara)", "i(varb)", "i(vaca)", "i(vacb)",
+                   "i(val1)", "i(val2)"]
 
     # ngspice refuses a command line of too many words, so the saves come in parts
-    saved = op_vectors + ac_vectors
+    saved = list(dict.fromkeys(op_vectors + ac_vectors))
     lines = ["save " + " ".join(saved[k:k + SAVE_PART]) for k in range(0, len(saved), SAVE_PART)]
     lines += ["op", "write op_blocks.raw all"]
     for name in EXCITATIONS:
@@ -713,6 +753,70 @@ def noise_deck(setting, levels):
                   f"setplot noise{2 * index + 1}",
                   f"write noise_{name}.raw all"]
     return deck_head(setting, "noise at 10 mA", supply_ac=1) + "\n".join(body) + "\n" + control(lines)
+
+
+# ------------------------------------------------------------------------------
+# Unit devices: the noise model's coefficients of each MOS type
+# ------------------------------------------------------------------------------
+# The design's unit, 4/0.5 um at 2 uA with 0.6 V across it, one of each type.
+# Its gate is held by a diode copy of itself; the unit's own contribution to
+# its drain current is read, so the copy's noise does not enter.
+
+UNIT_DEVICE = {"w": 4e-6, "l": 0.5e-6, "current": 2e-6, "vds": 0.6}
+UNIT_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+
+# channel thermal noise of PSP: the uncorrelated part, the part correlated with
+# the induced gate noise, and the edge transistor's
+CHANNEL_NOISE = ("idid", "igig", "ididedge")
+
+
+def unit_deck(setting):
+    u = UNIT_DEVICE
+    size = f"w={u['w']:.6g} l={u['l']:.6g} ng=1"
+    body, save, lines = ["* unit devices, drain current read by an H source"], [], []
+    for index, model in enumerate(UNIT_MODELS):
+        tag = f"u{index}"
+        if "nmos" in model:
+            body += [f"i{tag} vdd g{tag} {u['current']:.6g}",
+                     f"xd{tag} g{tag} g{tag} 0 0 {model} {size}",
+                     f"xm{tag} d{tag} g{tag} 0 0 {model} {size}",
+                     f"vd{tag} d{tag} 0 dc {u['vds']:.6g}"]
+        else:
+            body += [f"i{tag} g{tag} 0 {u['current']:.6g}",
+                     f"xd{tag} g{tag} g{tag} vdd vdd {model} {size}",
+                     f"xm{tag} d{tag} g{tag} vdd vdd {model} {size}",
+                     f"vd{tag} d{tag} 0 dc {{vdd - {u['vds']:.6g}}}"]
+        body.append(f"h{tag} o{tag} 0 vd{tag} 1")
+        lines += [f"noise v(o{tag}) vvdd {NOISE_SWEEP} 1",
+                  f"setplot noise{2 * index + 1}",
+                  f"write unit_{index}.raw all"]
+        save += [f"@n.xm{tag}.n{model}[{q}]" for q in NOISE_OSDI]
+    lines += ["save " + " ".join(save), "op", "write unit_op.raw all"]
+    return deck_head(setting, "unit devices", supply_ac=1) + "\n".join(body) + "\n" + control(lines)
+
+
+def read_unit(setting):
+    """Each unit's operating point and its flicker and channel noise, A^2/Hz."""
+    op = read_plot(setting.folder, "unit_op.raw")
+    units = {}
+    for index, model in enumerate(UNIT_MODELS):
+        source = f"unit_{index}.raw"
+        plot = read_plot(setting.folder, source)
+        base = f"onoise_n.xmu{index}.n{model}"
+        flicker = [key for key in plot if key.startswith(base + "_flicker")]
+        if not flicker:
+            raise BlockError(f"{source} lists no flicker noise of the unit {model}")
+        unit = {q: float(np.real(vector(op, f"@n.xmu{index}.n{model}[{q}]", "unit_op.raw")[0]))
+                for q in NOISE_OSDI}
+        unit.update({
+            "w": UNIT_DEVICE["w"], "l": UNIT_DEVICE["l"],
+            "freq": np.real(vector(plot, "frequency", source)),
+            "flicker": sum(np.real(plot[key]) ** 2 for key in flicker),
+            "channel": sum(np.real(vector(plot, f"{base}_{name}", source)) ** 2
+                           for name in CHANNEL_NOISE),
+        })
+        units[model] = unit
+    return units
 
 
 # ------------------------------------------------------------------------------
@@ -773,6 +877,9 @@ class Measurement:
     noise:     dict = field(default_factory=dict)
     static:    dict = field(default_factory=dict)
     osdi:      dict = field(default_factory=dict)
+    unit:      dict = field(default_factory=dict)
+    devices:   list = field(default_factory=list)
+    resistors: dict = field(default_factory=dict)
 
 
 def _at(freq, values, target):
@@ -819,7 +926,7 @@ def read_ac(setting, topology, measurement):
                            "y_fb": current(plots["fb"], "vfbf", "fb")}
     measurement.cout = current(vout_plot, "vvoo", "vout")
     passive = {}
-    for tag in ("ra", "rb", "ca", "cb"):
+    for tag in ("ra", "rb", "ca", "cb", "l1", "l2"):
         passive[tag] = current(vout_plot, f"va{tag}", "vout")
     return passive
 
@@ -838,6 +945,54 @@ def read_osdi(setting, topology):
                                     for d in devices) for q in PASS_OSDI}
         values[load] = groups
     return values
+
+
+def read_devices(setting, topology):
+    """Nets, size, gm, gds and drain current of every MOS at the noise load.
+
+    Each is named as ngspice names its noise in the whole regulator's run.
+    """
+    plot = read_plot(setting.folder, "op_blocks.raw")
+    regulator = f"xdut{NOISE_TAGS['regulator']}"
+    cells = {"core": "xcore", "bias": "xbias", "pass": "xpass"}
+    records = []
+    for block, instance, devices in noise_instances(topology):
+        for device in devices:
+            record = {"name": noise_name(f"{regulator}.{cells[block]}", device), "block": block,
+                      "model": device.model, "drain": device.nodes[0], "gate": device.nodes[1],
+                      "source": device.nodes[2], "w": spice_number(device.params["w"]),
+                      "l": spice_number(device.params["l"]),
+                      "m": spice_number(device.params.get("m", "1"))}
+            for quantity in NOISE_OSDI:
+                record[quantity] = float(np.real(vector(plot, osdi_vector(instance, device, quantity),
+                                                        "op_blocks.raw")[0]))
+            records.append(record)
+    return records
+
+
+def noise_resistors(topology):
+    """ngspice's names of the regulator's resistors, by the chain each belongs to."""
+    regulator = f"xdut{NOISE_TAGS['regulator']}"
+    tag = NOISE_TAGS["regulator"]
+
+    def names(cell, devices):
+        return [noise_name(f"{regulator}.{cell}", d) for d in devices]
+
+    chains = {"load_n1": names("xcore", topology.load_n1),
+              "load_n2": names("xcore", topology.load_n2),
+              "rc_a": names("xcore", topology.rc_a),
+              "rc_b": names("xcore", topology.rc_b)}
+    drawn = set(chains["load_n1"] + chains["load_n2"] + chains["rc_a"] + chains["rc_b"])
+    stray = [n for n in names("xcore", [d for d in topology.core if d.model in RESISTORS])
+             if n not in drawn]
+    if stray:
+        raise BlockError(f"core resistor {stray[0]} belongs to no chain of the noise model")
+    divider = [d for d in topology.divider if d.model in RESISTORS]
+    chains["divider_top"] = names("xdivider", [d for d in divider if "vout" in d.nodes[:2]])
+    chains["divider_bottom"] = names("xdivider", [d for d in divider if "vout" not in d.nodes[:2]])
+    chains["bias_lines"] = names("xbias", [d for d in topology.bias if d.model in RESISTORS])
+    chains["vref"], chains["ibias"], chains["en"] = [f"rvref{tag}"], [f"ribias{tag}"], [f"ren{tag}"]
+    return chains
 
 
 def read_noise(setting):
@@ -956,6 +1111,14 @@ def read_static(setting, levels, drift):
 #     ea_vref         10 kOhm reference source, referred to fb, V/rtHz
 #     divider         divider's open-circuit fb noise, V/rtHz
 #     pass            pass block's short-circuit vout current, A/rtHz
+#   r_load_n1, r_load_n2  stage 1 load resistor chains from n1 and n2 to cm
+#   r_vref, r_ibias       the benches' reference and bias source resistors
+#   noise_devices   every MOS of the core, its bias and the pass block at the
+#                   noise load: ngspice noise name, block, model, drain, gate,
+#                   source, w, l, m, gm, gds, ids
+#   noise_resistors ngspice noise names of the resistors, by chain
+#   unit_noise      per MOS model, the unit device's gm, gds, ids, w, l and
+#                   its own flicker and channel noise, A^2/Hz, on freq
 #   loads           per load current:
 #     vout, vgate, vfb  levels of the whole regulator
 #     gm1, r_o1, c_o1   stage 1 input device, gain resistance, n1 capacitance
@@ -1185,6 +1348,17 @@ def build_params(measurement, topology):
                                        f"core at {load * 1e3:g} mA"))
         figures.update(core_supply(measurement, params, load, figures["gm10"]))
     params["noise"] = noise_spectra(measurement)
+
+    # the noise model's device records, unit devices and resistor chains
+    params["r_load_n1"] = float(np.real(1 / _at(freq, passive["l1"], LOW_FREQ)))
+    params["r_load_n2"] = float(np.real(1 / _at(freq, passive["l2"], LOW_FREQ)))
+    params["r_vref"] = VREF_RESISTOR
+    params["r_ibias"] = IBIAS_RESISTOR
+    params["noise_devices"] = measurement.devices
+    params["noise_resistors"] = measurement.resistors
+    params["unit_noise"] = {model: {key: (value.tolist() if isinstance(value, np.ndarray) else value)
+                                    for key, value in unit.items()}
+                            for model, unit in measurement.unit.items()}
     return params
 
 
@@ -1202,9 +1376,13 @@ def measure(setting=None):
         return measurement
     run_decks(setting, {"blocks": ac_deck(setting, topology, levels),
                         "noise": noise_deck(setting, levels)})
-    run_decks(setting, {"static": static_deck(setting, levels, drift=True)})
+    run_decks(setting, {"static": static_deck(setting, levels, drift=True),
+                        "unit": unit_deck(setting)})
     measurement.static = read_static(setting, levels, drift=True)
     measurement.osdi = read_osdi(setting, topology)
+    measurement.unit = read_unit(setting)
+    measurement.devices = read_devices(setting, topology)
+    measurement.resistors = noise_resistors(topology)
     measurement.passive = read_ac(setting, topology, measurement)
     measurement.noise = read_noise(setting)
     measurement.params = build_params(measurement, topology)

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from model.blocks import LOADS, NOISE_GROUPS, NOISE_LOAD, noise_group
+from model.blocks import LOADS, NOISE_LOAD
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -109,31 +109,3 @@ def loop_figures(measurement):
         t = Composition(measurement, load).loop_gain()
         figures[load] = measure.loop_figures(measurement.freq, t)
     return figures
-
-
-def output_noise(measurement):
-    """Output noise density at the noise load with each block's share.
-
-    The core deck's gate current noise carries the core, its bias and the
-    reference resistor; the pass deck's vout current noise the pass block; the
-    divider deck's open-circuit fb noise the divider.
-    """
-    network = Composition(measurement, NOISE_LOAD)
-    spectra = measurement.noise
-    freq = spectra["core"]["freq"]
-    index = np.array([int(np.argmin(np.abs(np.log(measurement.freq / f)))) for f in freq])
-    if np.max(np.abs(measurement.freq[index] / freq - 1)) > 1e-6:
-        raise ValueError("noise sweep is not a subset of the ac sweep")
-
-    transfer = {"core": np.abs(network.gate_to_vout()[index]),
-                "pass": np.abs(network.vout_to_vout()[index]),
-                "divider": np.abs(network.fb_noise_to_vout()[index])}
-    shares = {group: np.zeros_like(freq) for group in NOISE_GROUPS}
-    for run in ("core", "pass", "divider"):
-        for device, density in spectra[run]["devices"].items():
-            group = noise_group(device)
-            if group is None:
-                continue
-            shares[group] += (transfer[run] * density) ** 2
-    total = np.sqrt(sum(shares.values()))
-    return freq, total, {group: np.sqrt(power) for group, power in shares.items()}

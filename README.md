@@ -44,7 +44,7 @@ The figures below come from one sign-off run, `signoff run signoff/ldo.toml` on 
 | PSRR at 100 kHz, 10 mA | ≥ 22 dB | 31.7 dB | psrr, fast_hot | extracted core |
 | PSRR at 100 kHz (stretch) | ≥ 28 dB | 31.7 dB | psrr, fast_hot | extracted core |
 | Quiescent current at 50 mA, 1.8 V | ≤ 60 µA | 49.0 µA | iq, tt | extracted core |
-| Model noise agreement at 10 kHz, 10 mA | ≤ 2 dB | 0.00003 dB | model, fast_hot | model against ngspice, extracted core |
+| Model noise agreement at 10 kHz, 10 mA | ≤ 2 dB | 0.051 dB | model, fast_hot, run of 2026-12-25 (section 6.3) | model's prediction from device equations against ngspice, extracted core |
 
 The project adds rows of its own, judged in the same run. They cover the bleeder's turn-off between 0 and 1 mA, the gain margin and the ring after each load edge, steps from zero load, the bias current and load capacitance ranges of section 4, the enable sequence and the worst crossing of the ranges found outside the corners.
 
@@ -88,7 +88,7 @@ The loop gain at the three corners and the load steps from 0 mA and from 1 mA ar
 
 The regulator's configuration plants a third fault of its own: branch B's compensation resistor drawn at branch A's length, a slip made when copying one branch to make the other. The model's ratio of the two zeros then falls to 0.98 to 0.99 (1:4 is drawn), and the compensation_zero_ratio row catches it at every corner. With it, both configurations end in SIGNOFF PASS.
 
-Open items are listed in `signoff/pending`, which the test command prints. They are the pass device's strap (refused by the sign-off netlist check), the steps from zero load, the crossing above, the figures of the plan that the built circuit does not reach, and the paper's closed forms that do not carry over to this design (section 6.4). None of them is a binding row.
+Open items are listed in `signoff/pending`, which the test command prints. They are the pass device's strap (refused by the sign-off netlist check), the steps from zero load, the crossing above, the figures of the plan that the built circuit does not reach, and the paper's closed forms that do not carry over to this design (section 6.5). None of them is a binding row.
 
 ## 3 Ports
 
@@ -151,21 +151,15 @@ The Python model under `model/` runs as the command bench `model` of `signoff/ld
 | pass device gm, gds | 132 mS, 1.08 mS | AC run of ldo_pass |
 | pass device Cgs, Cgd, Cdb | 27.4, 3.4, 3.4 pF | AC run of ldo_pass, Cdb from the compact model |
 | load capacitor C_L | 100.1 pF | AC run of ldo_cout |
-| noise of each block | spectra, 100 Hz to 10 MHz | .noise of each block with its ports held |
+| stage 1 load resistors, n1 and n2 to cm | 100.7 kΩ each | the drawn resistors simulated alone |
+| MOS operating points | gm, gds and drain current of the 109 MOS of the core, bias and pass block | operating point of the block runs |
+| noise factor γ of each MOS type | 0.72 (NMOS), 0.89 (PMOS) | .noise of one 4/0.5 µm unit of each type at 2 µA |
+| flicker coefficient K of each MOS type | 195 (NMOS) and 146 (PMOS) nV/√Hz at the gate at 10 kHz for 1 µm² | the same unit runs |
+| noise of each block, a cross-check only | spectra, 100 Hz to 10 MHz | .noise of each block with its ports held |
 
 ### 6.2 Lumped network and its agreement
 
-`model/network.py` writes Kirchhoff's current law at the pass gate and at vout with these parameters as lumped elements (gm, conductances and capacitances), and fb = β·vout. From it come the loop gain, the supply rejection and the output noise with its contributors. The same bench runs ngspice `.noise` on the whole regulator at 10 mA with the default solver, and checks that every rppd and rhigh resistor contributes thermal noise. The table below compares the two at 10 kHz (model bench in the sign-off run of 2026-12-24, extracted core).
-
-| Corner | Model | ngspice | Difference | Core (nV/√Hz) | Bias | Divider | vref 10 kΩ | Pass block |
-|---|---|---|---|---|---|---|---|---|
-| tt | 199.1 nV/√Hz | 199.1 nV/√Hz | 0.00003 dB | 194.7 | 29.3 | 26.0 | 14.7 | 0.03 |
-| slow_cold | 178.2 nV/√Hz | 178.2 nV/√Hz | 0.00002 dB | 173.8 | 23.7 | 27.9 | 13.5 | 0.02 |
-| fast_hot | 231.1 nV/√Hz | 231.1 nV/√Hz | 0.00003 dB | 226.2 | 37.6 | 23.3 | 16.1 | 0.04 |
-
-At 10 kHz the loop gain is near 40 dB, so the output noise is the amplifier's input-referred noise and the divider's, over β, and the lumped elements barely enter. Within the core the largest contributors are the mirror diodes of branch B, of branch A and of the stage 2 sink, and the two PMOS load units of stage 1. Over 100 Hz to 10 MHz the model stays within 0.6 dB of ngspice, worst near 3 to 4 MHz.
-
-![Output noise density](doc/noise.png)
+`model/network.py` writes Kirchhoff's current law at the pass gate and at vout with these parameters as lumped elements (gm, conductances and capacitances), and fb = β·vout. From it come the loop gain, the supply rejection, and the closed-loop gains through which section 6.3 refers each noise source to the output.
 
 The model's phase margin and supply rejection are set beside the benches' in the table below (tt; model and loop benches on the extracted core). The lumped network reads 1 to 4 degrees high in phase margin, because the pass block's gate-to-vout transadmittance is richer than gm, Cgs and Cgd and the mirror poles are left out. Its gain margin is off by up to 8 dB, so the gain margin rows are judged on the loop bench alone. As a check of the block decks, the bench also composes the blocks' measured admittances without lumping them (`model/composition.py`). That composition is within 0.2 degrees of the loop bench and 0.06 dB of the psrr bench at every corner.
 
@@ -175,7 +169,40 @@ The model's phase margin and supply rejection are set beside the benches' in the
 | unity-gain frequency at 0 mA | 1.76 MHz | 1.63 MHz (loop) |
 | PSRR at 100 kHz and 1 kHz, 10 mA | 33.2 dB, 71.8 dB | 33.0 dB, 71.7 dB (psrr) |
 
-### 6.3 Budgets
+### 6.3 Output noise
+
+`model/noise.py` predicts the output noise density from device equations, with no noise figure of ngspice in it. Each MOS makes channel thermal noise 4kT·γ·gm and flicker noise K(f)·gm²/(W·L) in its drain current, at its own operating point. γ and K(f) of each type are taken once per corner from the .noise run of one 4/0.5 µm unit at 2 µA (section 6.1). Each resistor makes 4kT/R. Each source is referred to the output through the model's own gains:
+
+- the input pair and the stage 1 loads (devices and resistor chains) at n1 and n2 directly, over gm1, to fb;
+- later devices through their current gain into the gate: 1 for stage 2 and the mirror outputs, the mirror ratio for a mirror diode, K·gm7/gm_d with the lag of RC and CC for branch A's bias devices and likewise for branch B, the bias lines' gains to the branch sources and the tail, and gds/gm of the device below for a cascode; then over g_ea(s), the core's transconductance ahead of the gate, to fb;
+- branch A's and branch B's RC as a voltage at the transconductor's gate;
+- the divider as two resistors at fb, and the 10 kΩ reference resistor in series with the input;
+- the pass block at vout;
+- from fb to vout through the loop's closed-loop input gain, and from vout through its closed-loop output impedance.
+
+The model bench prints the prediction, ngspice `.noise` of the whole regulator at 10 mA, and their difference, which the model_noise_agreement row judges (at most 2 dB). It also prints the five largest contributors, each with ngspice's figure for the same devices, and ngspice's figure for the devices that the model gives no noise. As a cross-check it prints the blocks' own `.noise` spectra referred through the same network. The figures below are from the model bench, `signoff sim signoff/ldo.toml model --corner CORNER` on 2026-12-25, with the extracted core. The prediction columns are the model's; the ngspice columns are `.noise` of the regulator, each group split by the same devices.
+
+| Corner | Prediction | ngspice | Difference | Core, prediction / ngspice | Bias | Divider | vref 10 kΩ | Pass block | Block spectra, cross-check |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 199.6 nV/√Hz | 199.1 nV/√Hz | 0.021 dB | 195.6 / 194.7 | 27.9 / 29.3 | 24.3 / 26.0 | 14.7 / 14.7 | 0.01 / 0.04 | 199.1 |
+| slow_cold | 178.2 nV/√Hz | 178.2 nV/√Hz | 0.002 dB | 174.3 / 173.8 | 22.6 / 23.7 | 26.3 / 27.9 | 13.5 / 13.5 | 0.01 / 0.03 | 178.2 |
+| fast_hot | 232.4 nV/√Hz | 231.1 nV/√Hz | 0.051 dB | 228.1 / 226.2 | 36.0 / 37.6 | 21.5 / 23.3 | 16.1 / 16.1 | 0.03 / 0.06 | 231.1 |
+
+The five largest contributors at tt and 10 kHz, from the same run:
+
+| Contributor | Prediction | ngspice | Difference |
+|---|---|---|---|
+| branch B mirror diode (xmb_in) | 84.4 nV/√Hz | 82.4 nV/√Hz | +0.21 dB |
+| stage 1 load at n1 (XM4b) | 80.3 nV/√Hz | 80.3 nV/√Hz | +0.00 dB |
+| stage 1 load at n2 (XM4a) | 80.3 nV/√Hz | 80.8 nV/√Hz | -0.06 dB |
+| stage 2 sink mirror diode (XMsn) | 67.8 nV/√Hz | 67.1 nV/√Hz | +0.08 dB |
+| branch A mirror diode (xma_in) | 40.9 nV/√Hz | 40.8 nV/√Hz | +0.03 dB |
+
+At 10 kHz the flicker noise of the 4/0.5 µm mirror diodes and load units dominates, and the loop gain near 40 dB makes the output the amplifier's input-referred noise over β. The larger differences of single contributors have known causes. PSP's flicker coefficient depends on length and inversion, so one unit's K reads branch B's 8/0.6 µm devices at 0.5 µA per finger 1.3 dB high and the 10/2 µm input devices 0.2 to 0.5 dB low. The kit's rhigh makes flicker noise beside its thermal noise, which 4kT/R leaves out, so the divider reads 0.5 to 0.7 dB low. The pass block's devices make 0.06 nV/√Hz or less in ngspice, and the model reads them 10 dB or more low. ngspice finds 0.006 to 0.029 nV/√Hz in the devices that the model gives no noise: the bias cell's resistors, which carry a fixed current beside a cascode gate, the en resistor, the extraction's floating-node resistors and the capacitors' series resistance. Over 100 Hz to 10 MHz the prediction stays within 0.75 dB of ngspice, worst near 4 to 5 MHz. The bench writes each contributor to `noise_contributors.csv` in its run folder.
+
+![Output noise density](doc/noise.png)
+
+### 6.4 Budgets
 
 The static error of each mismatch sample is taken from the block decks: the offset is the fb level at which the core's gate current is zero with gate and vout held at the regulator's levels, and the divider ratio and load regulation follow from the same runs. Line regulation comes from the network's rejection at 10 Hz over 1.55 to 1.95 V, and drift from a DC temperature sweep of the core and divider. Without mismatch the budget below results (model bench, extracted core). The whole regulator in ngspice gives the same worst error to four digits.
 
@@ -195,11 +222,11 @@ Supply rejection at 100 kHz lies between 31.6 and 33.7 dB at every corner and lo
 
 ![Supply rejection against frequency and load](doc/psrr_record.png)
 
-### 6.4 The paper's closed forms
+### 6.5 The paper's closed forms
 
 `model/equations.py` implements the reference paper's Eqs. 4 to 29 from the same mapping, with each equation cited beside its line. The paper takes equal resistors in both branches, while this design draws 169 and 17 kΩ so that the two zeros fall 1:4 apart. The paper's forms therefore take branch A's time constant, and the drawn zeros are printed beside them: 0.83 and 3.86 MHz at tt, a ratio of 4.63. With this design's figures the closed forms do not carry over. Eq. 11 puts the crossover at 3.3 to 9.8 MHz instead of 1.4 to 1.8 MHz, and Eq. 28 gives 18.4, 5.9, 27.8 and 52.3 degrees at 0, 1, 10 and 50 mA at tt, against 98 to 111 degrees on the loop bench. The cubic behind Eq. 26, a4·s³ + a3·s² + a2·s + a1 = 0 from Eqs. 17 to 20, is solved by Cardan's method at 0 and 1 mA. It places the complex pair in the right half-plane at 20 mm at every corner, while the transistors hold 95 degrees or more there. Both misses stay on the pending list. The Eq. 26 bound itself is given in section 8.
 
-The extractors that the model uses are those of `benches/measure.py`: `loop_figures` for phase margin and `rejection_db` for supply rejection. `tests/test_model.py` tests them against two-pole systems with known answers, with swapped arguments and unequal values in both orders where a worst is picked, and with truncated records, which must fail. `tests/test_network.py` tests the lumped network in limits with known results.
+The extractors that the model uses are those of `benches/measure.py`: `loop_figures` for phase margin and `rejection_db` for supply rejection. `tests/test_model.py` tests them against two-pole systems with known answers, with swapped arguments and unequal values in both orders where a worst is picked, and with truncated records, which must fail. `tests/test_network.py` tests the lumped network in limits with known results. `tests/test_noise.py` tests the noise equations against answers worked by hand, close enough to catch a factor of 2 or a wrong sign (one resistor, one MOS through a known gain, and branch A's and branch B's paths from the nbias line, which subtract), with unequal contributors in both orders where the largest is ranked first, and with missing or garbled operating points, which must fail.
 
 ## 7 Layout
 
@@ -215,7 +242,7 @@ The reference paper describes the technique in a 0.18 µm low-voltage process. T
 
 - Every MOS is thick-oxide sg13_hv, because a supply of up to 1.95 V exceeds the rating of the thin-oxide devices. The error amplifier has an NMOS input pair, because the reference is 1.05 V and the feedback node sits at the same level. The paper's internal 0.635 V reference is replaced by a 1.05 V reference from outside, with β = 7/8.
 - The load is cut from 150 mA to 50 mA, which is what the 1.2 V digital domain needs.
-- The paper's stability inequality (Eq. 26), W ≥ (CO + CC,tot)/(20·Cgs,ov − Cgd,ov) with CO = CL + Cdb,P, is recomputed by the model at every corner from this kit's capacitances (model bench in the sign-off run, CL, Cdb,P and CC from block simulations). The table below gives the bound with the Process Specification's HV-PMOS Miller capacitance (section 2.5, 0.35 fF/µm typical and 0.32 fF/µm at the low end) and with the compact model's own overlap at each corner. W = 20 mm meets the first reading at every corner and not the second. The cubic that Eq. 26 comes from would ask for still more (section 6.4), yet the loop bench holds at least 95 degrees at 0 mA with 20 mm, so neither stricter reading binds the built circuit.
+- The paper's stability inequality (Eq. 26), W ≥ (CO + CC,tot)/(20·Cgs,ov − Cgd,ov) with CO = CL + Cdb,P, is recomputed by the model at every corner from this kit's capacitances (model bench in the sign-off run, CL, Cdb,P and CC from block simulations). The table below gives the bound with the Process Specification's HV-PMOS Miller capacitance (section 2.5, 0.35 fF/µm typical and 0.32 fF/µm at the low end) and with the compact model's own overlap at each corner. W = 20 mm meets the first reading at every corner and not the second. The cubic that Eq. 26 comes from would ask for still more (section 6.5), yet the loop bench holds at least 95 degrees at 0 mA with 20 mm, so neither stricter reading binds the built circuit.
 
 | Corner | 0.35 fF/µm | 0.32 fF/µm | compact model's overlap | cubic, 0 and 1 mA |
 |---|---|---|---|---|
