@@ -9,11 +9,11 @@ The plan was reviewed before design work by reading and hand calculation, and
 again later by a second reading of the plan against the specification. The
 built regulator was then reviewed by simulation of its schematic netlists
 (findings R9 to R14 and R19), and a fresh clone was set up with the
-datasheet's own commands (finding U1). Each failing case is given below with its fix and the
-run that now covers it. Figures come from the sign-off run of 2026-12-24
-(``signoff run signoff/ldo.toml``), in which ldo_core is simulated from the
-netlist extracted from its layout and the other cells from their schematics,
-unless a row names another run.
+datasheet's own commands (finding U1). Each failing case is given below with
+its fix and the run that now covers it. Figures come from the sign-off run of
+2026-12-24 (``signoff run signoff/ldo.toml``), in which ldo_core is simulated
+from the netlist extracted from its layout and the other cells from their
+schematics, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -241,8 +241,9 @@ unless a row names another run.
        resistor, referred through the model's own gains. The block spectra
        stay as a printed cross-check.
      - model bench, ``signoff sim signoff/ldo.toml model --corner CORNER``
-       at each corner on 2026-12-25, extracted core (model_noise_agreement);
-       tests/test_noise.py
+       at each corner on 2026-12-25, extracted core (model_noise_agreement),
+       and the sign-off run of ``.ci/run`` on a clean clone the same day,
+       which gave the same figures; tests/test_noise.py
      - met: prediction 199.6, 178.2 and 232.4 nV/√Hz against ngspice 199.1,
        178.2 and 231.1 nV/√Hz at tt, slow_cold and fast_hot, differences
        0.021, 0.002 and 0.051 dB; largest contributor at tt the branch B

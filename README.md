@@ -44,7 +44,7 @@ The figures below come from one sign-off run, `signoff run signoff/ldo.toml` on 
 | PSRR at 100 kHz, 10 mA | ≥ 22 dB | 31.7 dB | psrr, fast_hot | extracted core |
 | PSRR at 100 kHz (stretch) | ≥ 28 dB | 31.7 dB | psrr, fast_hot | extracted core |
 | Quiescent current at 50 mA, 1.8 V | ≤ 60 µA | 49.0 µA | iq, tt | extracted core |
-| Model noise agreement at 10 kHz, 10 mA | ≤ 2 dB | 0.051 dB | model, fast_hot, run of 2026-12-25 (section 6.3) | model's prediction from device equations against ngspice, extracted core |
+| Model noise agreement at 10 kHz, 10 mA | ≤ 2 dB | 0.051 dB | model, fast_hot, sign-off run of `.ci/run` on a clean clone on 2026-12-25 (section 6.3) | model's prediction from device equations against ngspice, extracted core |
 
 The project adds rows of its own, judged in the same run. They cover the bleeder's turn-off between 0 and 1 mA, the gain margin and the ring after each load edge, steps from zero load, the bias current and load capacitance ranges of section 4, the enable sequence and the worst crossing of the ranges found outside the corners.
 
@@ -258,7 +258,7 @@ The light-load bleeder of the pass block (section 5) has no counterpart in the p
 
 `signoff` is a tool this project needs. It is installed on the project's machines and is not part of this repository. Only a last line of `SIGNOFF PASS` from it is signed off. `SIGNOFF OPEN` would mean that everything that fails is on the pending list. Both configurations end in `SIGNOFF PASS`.
 
-Two commands do all the set-up on a fresh machine. The first draws the core and runs the whole regulator at the typical corner, bench by bench, and prints its figures. The second is the test command. It runs the measurement and rule-script tests, draws the core, checks the own layout rules on it, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` (the regulator with the core extracted and the model, then the core alone). On the 8-core CI machine, in a fresh clone with an empty HOME on 2026-12-25, `make typical` took 2 min 22 s and `.ci/run`, which calls `make test`, 3 min 30 s.
+Two commands do all the set-up on a fresh machine. The first draws the core and runs the whole regulator at the typical corner, bench by bench, and prints its figures. The second is the test command. It runs the measurement and rule-script tests, draws the core, checks the own layout rules on it, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/` (the regulator with the core extracted and the model, then the core alone). On the 8-core CI machine, in a fresh clone with an empty HOME on 2026-12-25, `make typical` took 2 min 49 s and `.ci/run`, which calls `make test`, 4 min 36 s, with the model's noise prediction of section 6.3 in both.
 
 ```
 make typical
