@@ -227,10 +227,11 @@ def osdi_vector(instance, device, quantity):
     return f"@{osdi_name(instance, device)}[{quantity}]"
 
 
-def noise_name(instance, device):
-    """ngspice's name of a kit device's noise: the MOS model, or a resistor's r1."""
+def regulator_noise_name(cell, device):
+    """ngspice's name of a kit device's noise in one cell of the noise deck's
+    whole regulator: the MOS model inside it, or a resistor's r1."""
     inner = "n" + device.model if device.model in MOS else "nr1"
-    return "n." + ".".join([instance] + device.path + [inner])
+    return "n." + ".".join([f"xdut{NOISE_TAGS['regulator']}", cell] + device.path + [inner])
 
 
 # ------------------------------------------------------------------------------
@@ -273,7 +274,7 @@ class Topology:
             if not found:
                 raise BlockError(f"no device of the core's {label} in the netlist")
             self.groups[key] = found
-        for net in ("xea_n1", "xcomp_ga", "xcomp_gb", "xcomp_da", "xcomp_db"):
+        for net in ("xea_n1", "xea_n2", "xea_cm", "xcomp_ga", "xcomp_gb", "xcomp_da", "xcomp_db"):
             if net not in self.probes:
                 raise BlockError(f"core has no net {net}")
 
@@ -281,9 +282,6 @@ class Topology:
         self.rc_b = self._resistor_path("xcomp_db", "xcomp_gb")
         self.load_n1 = self._resistor_path("xea_n1", "xea_cm")
         self.load_n2 = self._resistor_path("xea_n2", "xea_cm")
-        for net in ("xea_n2", "xea_cm"):
-            if net not in self.probes:
-                raise BlockError(f"core has no net {net}")
         self.cc_a = self._capacitors("xcomp_ga", "vout")
         self.cc_b = self._capacitors("xcomp_gb", "vout")
         self.wire_n1 = self._wire_capacitance("xea_n1")
@@ -953,12 +951,11 @@ def read_devices(setting, topology):
     Each is named as ngspice names its noise in the whole regulator's run.
     """
     plot = read_plot(setting.folder, "op_blocks.raw")
-    regulator = f"xdut{NOISE_TAGS['regulator']}"
     cells = {"core": "xcore", "bias": "xbias", "pass": "xpass"}
     records = []
     for block, instance, devices in noise_instances(topology):
         for device in devices:
-            record = {"name": noise_name(f"{regulator}.{cells[block]}", device), "block": block,
+            record = {"name": regulator_noise_name(cells[block], device), "block": block,
                       "model": device.model, "drain": device.nodes[0], "gate": device.nodes[1],
                       "source": device.nodes[2], "w": spice_number(device.params["w"]),
                       "l": spice_number(device.params["l"]),
@@ -972,11 +969,10 @@ def read_devices(setting, topology):
 
 def noise_resistors(topology):
     """ngspice's names of the regulator's resistors, by the chain each belongs to."""
-    regulator = f"xdut{NOISE_TAGS['regulator']}"
     tag = NOISE_TAGS["regulator"]
 
     def names(cell, devices):
-        return [noise_name(f"{regulator}.{cell}", d) for d in devices]
+        return [regulator_noise_name(cell, d) for d in devices]
 
     chains = {"load_n1": names("xcore", topology.load_n1),
               "load_n2": names("xcore", topology.load_n2),

@@ -126,7 +126,6 @@ RESISTORS = {
 # fixed current beside a cascode gate, and en drives only gates
 SILENT_CHAINS = ("bias_lines", "en")
 
-GROUP_OF_BLOCK = {"core": "core", "bias": "bias", "pass": "pass"}
 GROUP_OF_CHAIN = {"load_n1": "core", "load_n2": "core", "rc_a": "core", "rc_b": "core",
                   "divider_top": "divider", "divider_bottom": "divider", "vref": "vref",
                   "ibias": "bias"}
@@ -492,9 +491,10 @@ def predict(params):
         else:
             raise NoiseError(f"{device['name']} ({device['block']}, drain {device['drain']}, "
                              f"gate {device['gate']}) carries current but has no role in the model")
-        if device["block"] not in GROUP_OF_BLOCK:
+        # a MOS's group is its block
+        if device["block"] not in ("core", "bias", "pass"):
             raise NoiseError(f"{device['name']} is in an unknown block {device['block']}")
-        add(key, label, GROUP_OF_BLOCK[device["block"]], [device["name"]], power)
+        add(key, label, device["block"], [device["name"]], power)
 
     chains = params.get("noise_resistors")
     if not isinstance(chains, dict):
